@@ -1,0 +1,19 @@
+* COLUMN ON THE BENCH
+* needs the V_LOG source VLOGS and the photocurrent source on PH; the switch inputs RST_PX, RS,
+* TEST, SHS, SHR, XS, AZ, XFER, G0 to G3 and WIN come from sequenced.inc or controls.inc
+.include spice/column.spice
+.include benches/include/photodiode.inc
+
+* SUPPLIES AND BENCH LEVELS
+VDD VDD 0 {vdd}
+VDDD VDD_D 0 {vdd_d}
+VRSTS VRSTS 0 2.8
+RRST VRSTS VRST 100
+RLOG VLOGS VLOG 1k
+IBIAS VDD IBIAS 10u
+RBIAS VDD IBIAS 100meg  ; bias source output resistance
+
+* COLUMN
+XCOL PH VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN VDD VDD_D 0 column
+XPD PH 0 photodiode
+CADC VOUT 0 2p  ; ADC sampling load

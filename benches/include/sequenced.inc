@@ -1,0 +1,54 @@
+* SEQUENCER ALONE
+* The logic pass of a sequenced bench: the co-simulated RTL, its kit drivers, the route and the
+* column's level shifters as its load. Needs .params tint (1 to 15), gain (1 to 4) and tclk, the
+* .model amilog_seq_sim line and the sources STARTS, TEN, REGS and OSELS (modes.inc has them held).
+.include benches/include/sequencer.inc
+
+* CLOCK AND STATIC INPUTS
+* The clock drives only the co-simulated RTL, so it is a digital source with 2 ns edges; an
+* analog clock would force about 30 time steps a cycle on the whole column.
+VCLKCTL CLKCTL 0 0.5
+ACLK CLKCTL CLK bench_clock
+.model bench_clock d_osc cntl_array=[0 1] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5 rise_delay=2n fall_delay=2n
+* logic levels through 1 kOhm, edges of 2 ns
+VRSTN RSTNS 0 PWL(0 0 {2*tclk} 0 {2*tclk + 2n} {vdd_d})
+RRSTN RSTNS RST_N 1k
+RSTART STARTS START 1k
+RTEN TEN TEST_EN 1k
+RREG REGS REGION 1k
+ROSEL OSELS OSEL 1k
+VGA0 GA0 0 {(gain - 1 - 2*floor((gain - 1)/2))*vdd_d}
+RGA0 GA0 GAIN0 1k
+VGA1 GA1 0 {floor((gain - 1)/2)*vdd_d}
+RGA1 GA1 GAIN1 1k
+VTI0 TI0 0 {(tint - 2*floor(tint/2))*vdd_d}
+RTI0 TI0 TINT0 1k
+VTI1 TI1 0 {(floor(tint/2) - 2*floor(tint/4))*vdd_d}
+RTI1 TI1 TINT1 1k
+VTI2 TI2 0 {(floor(tint/4) - 2*floor(tint/8))*vdd_d}
+RTI2 TI2 TINT2 1k
+VTI3 TI3 0 {floor(tint/8)*vdd_d}
+RTI3 TI3 TINT3 1k
+
+XSEQ CLK RST_N START TEST_EN REGION OSEL GAIN0 GAIN1 TINT0 TINT1 TINT2 TINT3
++ RST_PX_DRV RS_DRV TEST_DRV SHS_DRV SHR_DRV XS_DRV AZ_DRV XFER_DRV G0_DRV G1_DRV G2_DRV G3_DRV WIN_DRV DEC0_DRV DEC1_DRV DONE_DRV VDD_D 0 sequencer
+
+.include benches/include/route.inc
+
+* LOAD
+* the column's level shifters, as in spice/column.spice
+VDDL VDD 0 {vdd}
+VDDDL VDD_D 0 {vdd_d}
+XLRST_PX RST_PX RST_PX_H RST_PX_HB VDD VDD_D 0 ls
+XLRS RS RS_H RS_HB VDD VDD_D 0 ls
+XLTEST TEST TEST_H TEST_HB VDD VDD_D 0 ls
+XLSHS SHS SHS_H SHS_HB VDD VDD_D 0 ls
+XLSHR SHR SHR_H SHR_HB VDD VDD_D 0 ls
+XLXS XS XS_H XS_HB VDD VDD_D 0 ls
+XLAZ AZ AZ_H AZ_HB VDD VDD_D 0 ls
+XLXFER XFER XFER_H XFER_HB VDD VDD_D 0 ls
+XLG0 G0 G0_H G0_HB VDD VDD_D 0 ls
+XLG1 G1 G1_H G1_HB VDD VDD_D 0 ls
+XLG2 G2 G2_H G2_HB VDD VDD_D 0 ls
+XLG3 G3 G3_H G3_HB VDD VDD_D 0 ls
+XLWIN WIN WIN_H WIN_HB VDD VDD_D 0 ls

@@ -1,0 +1,199 @@
+AMILOG test input loop gain and V_CM buffer response
+
+.param itest=20p cpin=15p kick_v=1
+.option abstol=1e-16  ; the default 1 pA would swamp a 20 pA tester current
+
+* SUPPLIES AND BIAS
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+VRST vrst 0 2.8
+VLOG vlog 0 3.0
+XBIAS ibias nb ib_ota ib_ref ib_tst vtb vdd 0 bias
+XOTALOAD ib_ota ib_ota 0 0 sg13_hv_nmos w=10u l=2u ng=1  ; stands in for the ota bias input
+
+* TEST MODE LEVELS
+* Static shifter outputs, each through 1 kOhm
+VTEST test_drive 0 {vdd}
+VTESTB testb_drive 0 0
+RTEST test_drive test 1k
+RTESTB testb_drive testb 1k
+
+* TESTER AND PAD
+* Tester current sink behind 5 pF of channel capacitance and 50 Ohm, then the pad capacitance at the pin
+ITESTER tester 0 dc {itest} pwl(0 {itest} 1m {itest} 1.001m {1.1*itest})
+CCHAN tester 0 5p
+RCHAN tester pin 50
+CPAD pin 0 {cpin}
+
+* The loop closes inside testin (XMA's gate and XMC's source share the pin), so the pin is
+* the only break a bench can reach. A series source there gives T = Z_pin / Z_testin, whose
+* zeros are the closed-loop poles (Middlebrook's voltage injection at a one-node break).
+* Breaking XMC's gate in a scratch copy of testin gave margins within 3 degrees of these at tt and ss_cold.
+VINJ pin pin_in dc 0 ac 0
+
+* TEST INPUT
+* VTL reads the current that testin passes onto the line
+XTIN pin_in tline_in tstg test testb ib_tst vtb vdd 0 testin
+VTL tline_in tline dc 0
+
+* TEST LINE AND PIXELS
+* Row 0 is in a log frame at V_LOG 3.0 V, so its own loads feed the tester current into PH.
+* Rows 1 to 15 are held in reset with their test switches off.
+VRSTB rstb_drive 0 {vdd}
+RRSTB rstb_drive rstb 1k
+XP0 ph vrst vlog col rstb 0 tstg tline vdd 0 pixel
+CPD ph 0 10f  ; photodiode
+XP1 ph1 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP2 ph2 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP3 ph3 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP4 ph4 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP5 ph5 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP6 ph6 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP7 ph7 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP8 ph8 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP9 ph9 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP10 ph10 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP11 ph11 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP12 ph12 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP13 ph13 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP14 ph14 vrst vlog col 0 0 0 tline vdd 0 pixel
+XP15 ph15 vrst vlog col 0 0 0 tline vdd 0 pixel
+Cw_TLINE tline 0 0.15p  ; test line, 16 rows
+XSRC col nb 0 colsrc
+
+* V_CM BUFFER
+VRSTR vrst_ref 0 dc 2.8
+XREF ib_ref vcm vw vrw 0 vdd vrst_ref vlog vdd 0 refgen
+
+* C_R's top plate at XFER, 1 pF through the switch. A 1 V step of its far plate moves 1 pC into V_CM.
+VKICK kick 0 dc 0 pwl(0 0 2u 0 2.001u {kick_v})
+CKICK kick crtop 1p
+RSW crtop vcm 1k
+IZ 0 vcm dc 0 ac 0
+
+.control
+set noaskquit
+set pm_worst = 360
+set fail = 0
+
+* TEST INPUT LOOP GAIN
+foreach current 20p 20n
+  foreach pad 12p 15p
+    alterparam itest = $current
+    alterparam cpin = $pad
+    reset
+    alter vinj acmag=1
+    alter vrstr acmag=0
+    alter iz acmag=0
+    ac dec 40 0.1 1g
+    let loop = -v(pin) / v(pin_in)
+    let mag = db(loop)
+    let phase = 180/pi*cph(loop)
+
+    * a failed measure must not leave an earlier case's value
+    let fc = -1
+    let ph_first = 0
+    let ph_last = 0
+    meas ac fc when mag=0 fall=1
+    meas ac ph_first find phase when mag=0 fall=1
+    meas ac ph_last find phase when mag=0 cross=last
+    if fc < 0
+      echo Error: no unity crossing at $current and $pad
+      set fail = 1
+    end
+    let pm = 180 + ph_first
+    if ph_last < ph_first
+      let pm = 180 + ph_last
+    end
+    let fc_hz = fc
+    echo testin_pm_{$current}_{$pad}_deg = $&pm
+    echo testin_fc_{$current}_{$pad}_hz = $&fc_hz
+    if pm < $pm_worst
+      set pm_worst = $&pm
+    end
+  end
+end
+echo testin_pm_deg = $pm_worst
+
+* PIN TIME CONSTANT
+* A 10% step of the tester current at 1 ms, at 20 pA and 15 pF. tau is the time
+* the line current takes to reach 63.2% of its step.
+alterparam itest = 20p
+alterparam cpin = 15p
+reset
+tran 2u 4m
+meas tran i_before avg i(vtl) from=0.8m to=1m
+meas tran i_after avg i(vtl) from=3.8m to=4m
+let i_63 = i_before + 0.632 * (i_after - i_before)
+let t_63 = -1
+meas tran t_63 when i(vtl)=i_63 cross=1 td=1m
+if t_63 < 0
+  echo Error: the line current never reached 63% of its step
+  set fail = 1
+end
+let tau_ms = (t_63 - 1.0005m) * 1e3
+let step_pa = abs(i_after - i_before) * 1e12
+echo tau_pin_ms = $&tau_ms
+echo tau_step_pa = $&step_pa
+
+* V_CM BUFFER
+* A follower has no loop to open, and its gate sits at ground. Its stability shows as a rise of
+* the output impedance with frequency (peaking against the low-frequency value) and as ringing
+* after a charge kick.
+alter vinj acmag=0
+alter iz acmag=1
+ac dec 40 1k 10g
+let z = mag(v(vcm))
+let z_low = z[0]
+let z_max = vecmax(z)
+let peak = db(z_max / z_low)
+echo vcm_rout_ohm = $&z_low
+echo vcm_zmax_ohm = $&z_max
+echo vcm_peaking_db = $&peak
+alter iz acmag=0
+
+set ring_worst = 0
+foreach sign 1 -1
+  set direction = up
+  if $sign < 0
+    set direction = down
+  end
+  alterparam kick_v = $sign
+  reset
+  tran 0.1n 3u
+
+  * far is the first excursion, back the largest swing past the final level once VCM is halfway home
+  meas tran v_start find v(vcm) at=1.9u
+  meas tran v_end find v(vcm) at=3u
+  if $sign > 0
+    meas tran v_far max v(vcm) from=2u to=3u
+    let v_half = (v_far + v_end) / 2
+    meas tran t_half when v(vcm)=v_half fall=1 td=2u
+    meas tran v_back min v(vcm) from=$&t_half to=3u
+  else
+    meas tran v_far min v(vcm) from=2u to=3u
+    let v_half = (v_far + v_end) / 2
+    meas tran t_half when v(vcm)=v_half rise=1 td=2u
+    meas tran v_back max v(vcm) from=$&t_half to=3u
+  end
+  meas tran v_50ns find v(vcm) at=2.051u
+  let kick_mv = (v_far - v_start) * 1e3
+  let ring = 100 * (v_back - v_end) / (v_end - v_far)
+  if ring < 1e-6
+    let ring = 0
+  end
+  let err_mv = abs(v_50ns - v_end) * 1e3
+  echo vcm_kick_{$direction}_mv = $&kick_mv
+  echo vcm_ring_{$direction}_pct = $&ring
+  echo vcm_err50_{$direction}_mv = $&err_mv
+  if ring > $ring_worst
+    set ring_worst = $&ring
+  end
+end
+echo vcm_ring_pct = $ring_worst
+
+if $fail > 0
+  echo Error: a case of the bench could not be measured
+end
+.endc
+.end

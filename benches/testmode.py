@@ -1,0 +1,49 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import raw, slope  # noqa: E402
+from measure.frames import falling_edges, frame_outputs, sample_at  # noqa: E402
+
+LOG_CURRENTS = np.array([20e-9, 2e-9, 200e-12, 20e-12])  # DEC 0 to 3, the order the sequencer runs
+OUT_LOW = 0.3  # V, the gain stage's lowest output
+OUT_HEADROOM = 0.4  # V, below VDD
+
+plot = raw.select(raw.read(os.path.join(os.environ["SIGNOFF_DIR"], "testmode.raw")), "Transient")
+time = plot["time"]
+outputs = frame_outputs(time, plot["v(done)"], plot["v(vout)"], 0.6, 10, before=20e-9)
+vcm = sample_at(time, plot["v(xcol.vcm)"], falling_edges(time, plot["v(done)"], 0.6), before=20e-9)
+linear, tested, diode = outputs[0:2], outputs[2:6], outputs[6:10]
+
+# LOG SLOPE
+slope_test = slope.slope_mv_dec(LOG_CURRENTS, tested)
+slope_diode = slope.slope_mv_dec(LOG_CURRENTS, diode)
+print(f"slope_test_mv_dec = {slope_test:.2f}")
+print(f"slope_diode_mv_dec = {slope_diode:.2f}")
+print(f"slope_err_pct = {100 * abs(slope_test - slope_diode) / abs(slope_diode):.3f}")
+
+# DECADES
+# each decade's test output against the photodiode's, as an error of the current seen
+errors = 100 * (10 ** ((tested - diode) / (slope_diode * 1e-3)) - 1)
+for current, error in zip(LOG_CURRENTS, errors):
+    print(f"decade_{current * 1e12:g}pA_err_pct = {error:.2f}")
+print(f"decade_err_pct = {errors[np.argmax(np.abs(errors))]:.2f}")
+
+# WINDOW
+top = float(os.environ["SIGNOFF_VDD"]) - OUT_HEADROOM
+margin_low = (min(tested.min(), diode.min()) - OUT_LOW) * 1e3
+margin_high = (top - max(tested.max(), diode.max())) * 1e3
+print(f"window_margin_low_mv = {margin_low:.1f}")
+print(f"window_margin_high_mv = {margin_high:.1f}")
+
+# LINEAR FRAMES
+# 20 pA then 200 pA for 16 TINT cycles: the outputs above V_CM must scale tenfold
+ratio = (linear[1] - vcm[1]) / (linear[0] - vcm[0])
+print(f"vout_linear_20pA_v = {linear[0]:.4f}")
+print(f"vout_linear_200pA_v = {linear[1]:.4f}")
+print(f"linear_gain_err_pct = {100 * (ratio / 10 - 1):.2f}")
+
+if margin_low < 0 or margin_high < 0:
+    sys.exit("a log decade is clipped by the output range")

@@ -1,0 +1,52 @@
+AMILOG production test against the photodiode, gain 4, TINT 3, tester with pad and channel
+* Run by benches/cosim.py in two passes: pass 1 co-simulates the sequencer and records its
+* drivers, pass 2 replays them into the column and the tester (the logic has no analog input).
+.param pass=2
+.csparam pass={pass}
+.param gain=4 tint=3
+.param tclk=1u
+.param tlog={6410*tclk} tdiode={18910*tclk} tdiode0={18911*tclk} tframe={3097*tclk}
+
+.if (pass == 1)
+.model amilog_seq_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/amilog_seq"]
+.include $ROOT/benches/include/sequenced.inc
+
+* SEQUENCE
+* linear test at V_LOG 2.4 V, window off: two frames of 3141 cycles from the START seen at 6 us
+* log test at V_LOG 3.0 V, window on: four frames of 3097 cycles from the START seen at 6410 us
+* photodiode frames, same settings: four frames of 3097 cycles from the START seen at 18911 us
+VSTART STARTS 0 PWL(0 0 {5*tclk} 0 {5*tclk + 2n} {vdd_d} {20*tclk} {vdd_d} {20*tclk + 2n} 0
++ {tlog - tclk} 0 {tlog - tclk + 2n} {vdd_d} {tlog + 20*tclk} {vdd_d} {tlog + 20*tclk + 2n} 0
++ {tdiode} 0 {tdiode + 2n} {vdd_d} {tdiode0 + 3.5*tframe} {vdd_d} {tdiode0 + 3.5*tframe + 2n} 0)
+VTEN TEN 0 PWL(0 {vdd_d} {tdiode - 5*tclk} {vdd_d} {tdiode - 5*tclk + 2n} 0)
+VREG REGS 0 PWL(0 0 {tlog - 50*tclk} 0 {tlog - 50*tclk + 2n} {vdd_d})
+VOSEL OSELS 0 PWL(0 0 {tlog - 50*tclk} 0 {tlog - 50*tclk + 2n} {vdd_d})
+.else
+.include $ROOT/benches/include/column_bench.inc
+.include $ROOT/benches/include/route.inc
+.include $ROOT/benches/include/tester.inc
+.include replay.inc
+VLOGS VLOGS 0 PWL(0 2.4 {tlog - 50*tclk} 2.4 {tlog - 50*tclk + 100n} 3.0)
+
+* TESTER AND LIGHT
+* the tester follows DEC while the sequencer asserts TEST; the photodiode sees 20 nA to 20 pA,
+* a decade a frame, from two cycles into each photodiode frame
+XTST ITEST DEC0 DEC1 TEST 0 tester cpad=15p
+BIPH PH 0 I = time < {tdiode0 + 2*tclk} ? 0 : 20n*pow(10, -floor((time - {tdiode0} - 2*{tclk})/{tframe}))
+.endif
+
+.tran 1u {tdiode0 + 4*tframe + 5*tclk}
+
+.control
+set num_threads=1
+if pass = 1
+  save v(rst_px_drv) v(rs_drv) v(test_drv) v(shs_drv) v(shr_drv) v(xs_drv) v(az_drv) v(xfer_drv) v(g0_drv) v(g1_drv) v(g2_drv) v(g3_drv) v(win_drv) v(dec0_drv) v(dec1_drv) v(done_drv)
+  run
+  write logic.raw
+else
+  save v(vout) v(done) v(xcol.vcm) v(itest) v(test)
+  run
+  write testmode.raw
+end
+.endc
+.end

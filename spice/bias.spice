@@ -1,0 +1,20 @@
+.subckt bias IBIAS NB IB_OTA IB_REF IB_TST VTB VDD VSS
+* input mirror
+XMN0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2  ; 10 uA reference, long L for matching
+XMN1 PB IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2  ; 10 uA into the pmos diode
+XMP0 PB PB VDD VDD sg13_hv_pmos w=20u l=2u ng=2  ; pmos reference, 10 uA
+
+* 5 uA outputs
+XMPO IB_OTA PB VDD VDD sg13_hv_pmos w=10u l=2u ng=1  ; ota
+XMPR IB_REF PB VDD VDD sg13_hv_pmos w=10u l=2u ng=1  ; refgen
+XMPT IB_TST PB VDD VDD sg13_hv_pmos w=10u l=2u ng=1  ; testin, also its amplifier load
+
+* column sink gate
+XMPN NB PB VDD VDD sg13_hv_pmos w=2u l=2u ng=1  ; 1 uA
+XMNB NB NB VSS VSS sg13_hv_nmos w=10u l=2u ng=1  ; a third of colsrc, same L, so the column gets 3 uA
+
+* test gate level, two VGS above ground so it tracks the test switch
+XMPV VTB PB VDD VDD sg13_hv_pmos w=4u l=2u ng=1  ; 2 uA
+XMV1 VTB VTB VT2 VSS sg13_hv_nmos w=1u l=1u ng=1  ; with MV2 about 1.9 V at tt
+XMV2 VT2 VT2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+.ends bias

@@ -1,0 +1,59 @@
+.subckt ota INP INN OUT IB VDD VSS
+
+* BIAS REFERENCE
+XMB0   IB       IB       VSS      VSS  sg13_hv_nmos w=1.1u l=1u ng=1      $ 5 uA in, unit finger of every nmos mirror, long L for matching
+XMB1   bias_p   IB       VSS      VSS  sg13_hv_nmos w=1.1u l=1u ng=1      $ 5 uA into the pmos reference
+XMB2   bias_p   bias_p   VDD      VDD  sg13_hv_pmos w=3.5u l=1u ng=1      $ 5 uA, unit finger of every pmos mirror, gm/ID 6
+
+* CASCODE BIASES
+XMB3   cascode_p cascode_p pbot   VDD  sg13_hv_pmos w=2u l=0.4u ng=1      $ 5 uA, sets the pmos cascode gate one VSG below the bottom device
+XMB4   pbot     cascode_p VDD     VDD  sg13_hv_pmos w=1.5u l=2u ng=1       $ triode, drops about 0.3 V as the headroom of M7 and M8
+XMB5   cascode_p IB       VSS     VSS  sg13_hv_nmos w=1.1u l=1u ng=1      $ 5 uA
+XMB6   cascode_n cascode_n nbot   VSS  sg13_hv_nmos w=3u l=0.45u ng=1     $ 5 uA, same current density as the nmos cascodes
+XMB7   nbot     cascode_n VSS     VSS  sg13_hv_nmos w=1.5u l=4u ng=1       $ triode, drops about 0.35 V as the headroom of the sinks
+XMB8   cascode_n bias_p  VDD      VDD  sg13_hv_pmos w=3.5u l=1u ng=1      $ 5 uA
+XCBN   cascode_n VSS     cap_cmim w=25.8u l=25.8u                          $ 1 pF, filters the bias noise that the cascodes pass to the output
+XCBP   VDD      cascode_p cap_cmim w=25.8u l=25.8u                         $ 1 pF, as XCBN
+
+* CLASS-AB BIASES
+XMQP1  class_p1 class_p1 VDD      VDD  sg13_hv_pmos w=5u l=0.4u ng=1      $ replica of MPO, ratio trimmed for the drain voltage of MPO
+XMQP2  class_p  class_p  class_p1 VDD  sg13_hv_pmos w=4u l=0.4u ng=1      $ replica of MABP at half its current density
+XMQP3  class_p  IB       VSS      VSS  sg13_hv_nmos w=1.1u l=1u ng=1      $ 5 uA
+XMQN1  class_n1 class_n1 VSS      VSS  sg13_hv_nmos w=1.25u l=0.45u ng=1  $ replica of MNO
+XMQN2  class_n  class_n  class_n1 VSS  sg13_hv_nmos w=1u l=0.45u ng=1     $ replica of MABN at half its current density
+XMQN3  class_n  bias_p   VDD      VDD  sg13_hv_pmos w=3.5u l=1u ng=1      $ 5 uA
+
+* INPUT PAIR
+XMT    tail     bias_p   VDD      VDD  sg13_hv_pmos w=77u l=1u ng=22      $ 120 uA tail, long L for common-mode rejection
+XM1    fold_l   INN      tail     tail sg13_hv_pmos w=160u l=0.4u ng=16   $ gm/ID 14 for noise, bulk on the tail for headroom at V_CM
+XM2    fold_r   INP      tail     tail sg13_hv_pmos w=160u l=0.4u ng=16   $ matched to XM1
+
+* FOLDED CASCODE
+XM3    fold_l   IB       VSS      VSS  sg13_hv_nmos w=24.2u l=1u ng=22    $ 105 uA sink, gm/ID 7, long L for output resistance
+XM4    fold_r   IB       VSS      VSS  sg13_hv_nmos w=24.2u l=1u ng=22     $ matched to XM3
+XM5    mirror   cascode_n fold_l  VSS  sg13_hv_nmos w=24u l=0.45u ng=4    $ 40 uA, gm/ID 14 puts the folding pole near 350 MHz
+XM6    gate_n   cascode_n fold_r  VSS  sg13_hv_nmos w=24u l=0.45u ng=4    $ matched to XM5
+XM7    top_l    mirror   VDD      VDD  sg13_hv_pmos w=24u l=0.5u ng=4     $ 40 uA, gm/ID 8, short L keeps the mirror pole near 500 MHz
+XM8    top_r    mirror   VDD      VDD  sg13_hv_pmos w=24u l=0.5u ng=4      $ matched to XM7
+XM9    mirror   cascode_p top_l   VDD  sg13_hv_pmos w=56u l=0.4u ng=8     $ gm/ID 12, low-voltage cascode
+XM10   gate_p   cascode_p top_r   VDD  sg13_hv_pmos w=56u l=0.4u ng=8     $ matched to XM9
+
+* FLOATING CLASS-AB CONTROL
+XMABP  gate_p   class_p  gate_n   VDD  sg13_hv_pmos w=16u l=0.4u ng=2     $ 20 uA, closes the translinear loop of MPO
+XMABN  gate_p   class_n  gate_n   VSS  sg13_hv_nmos w=4u l=0.45u ng=1     $ 20 uA, closes the translinear loop of MNO
+
+* OUTPUT STAGE
+XMPO   OUT      gate_p   VDD      VDD  sg13_hv_pmos w=96u l=0.4u ng=24    $ about 125 uA quiescent, gm/ID 10
+XMNO   OUT      gate_n   VSS      VSS  sg13_hv_nmos w=24u l=0.45u ng=24   $ same current, gm/ID 10
+
+* MILLER COMPENSATION
+XCMP   top_r    miller_p cap_cmim w=21.6u l=21.6u                         $ 0.7 pF, half of gm1 over 100 MHz, fed back into the cascode source
+* The nulling resistors are transmission gates: the kit's poly resistor model returned nan in long
+* column transients. They give 0.5 kOhm near V_CM and up to 1.5 kOhm at the top of the swing.
+XRZPN  miller_p VDD      OUT      VSS  sg13_hv_nmos w=3u l=0.45u ng=1     $ nulling resistor, adds phase in unity feedback
+XRZPP  miller_p VSS      OUT      VDD  sg13_hv_pmos w=6u l=0.4u ng=1      $ pmos half, flattens the resistance over the swing
+XCMN   fold_r   miller_n cap_cmim w=21.6u l=21.6u                         $ 0.7 pF
+XRZNN  miller_n VDD      OUT      VSS  sg13_hv_nmos w=3u l=0.45u ng=1     $ as XRZPN
+XRZNP  miller_n VSS      OUT      VDD  sg13_hv_pmos w=6u l=0.4u ng=1      $ as XRZPP
+
+.ends ota

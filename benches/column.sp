@@ -4,6 +4,7 @@ AMILOG whole column with its sequencer, V_LOG 2.7 V, 1 ms, gain 1, dark to 1 nA
 .param pass=2
 .csparam pass={pass}
 .param gain=1 tint=1 test_en=0 region=0 osel=0
+.param tint_later={tint} tint_at={tclk}
 .param tclk=1u tstart=5u
 .param tfirst={6*tclk} tframe={(1024*tint + 25)*tclk}
 .param tstep={tfirst + 2*tclk}

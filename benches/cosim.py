@@ -26,6 +26,30 @@ FAILURES = re.compile(r"^(Error|ERROR)|Timestep too small|time reversal|simulati
 STEP = 1e-3  # V, a driver sample that moves less than this from the straight line is dropped
 
 
+def select_pass(body, stage):
+    """Keep only the deck's branch of `.if (pass == 1)` ... `.else` ... `.endif` for this pass.
+
+    ngspice reads every .include and applies every .option before it weighs .if, so the column's
+    options would reach the logic pass; the branch is therefore cut here.
+    """
+    kept, branch = [], None
+    for line in body.split("\n"):
+        word = line.strip().lower()
+        if word == ".if (pass == 1)":
+            if branch is not None:
+                sys.exit("nested pass branches in the deck")
+            branch = 1
+        elif word == ".else" and branch is not None:
+            branch = 2
+        elif word == ".endif" and branch is not None:
+            branch = None
+        elif branch is None or branch == stage:
+            kept.append(line)
+    if branch is not None:
+        sys.exit("the deck's pass branch has no .endif")
+    return "\n".join(kept)
+
+
 def deck(bench, folder, stage):
     """The bench deck for one pass, with the corner's header and cells in front."""
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
@@ -34,6 +58,7 @@ def deck(bench, folder, stage):
         title, body = handle.read().split("\n", 1)
     body = body.replace("$ROOT", ROOT)
     body = re.sub(r"^\.param pass=2$", f".param pass={stage}", body, count=1, flags=re.MULTILINE)
+    body = select_pass(body, stage)
     path = os.path.join(folder, f"pass{stage}.sp")
     with open(path, "w") as handle:
         handle.write(f"{title}\n{header}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
@@ -87,8 +112,6 @@ def main():
     with open(os.path.join(folder, ".spiceinit"), "a") as handle:
         handle.write(f"\nsetcs sourcepath = ( $sourcepath {ROOT} )\n")
 
-    # ngspice reads every .include before it weighs .if, so pass 1 needs the file to exist
-    open(os.path.join(folder, "replay.inc"), "w").close()
     simulate(deck(bench, folder, 1), folder)
     replay(folder)
     simulate(deck(bench, folder, 2), folder)

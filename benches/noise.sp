@@ -37,6 +37,13 @@ VWIN WIN 0 0
 
 XCOL PH VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN VDD VDD_D 0 column
 
+* TRANSFER OPERATING POINT
+* In the transfer phase the summing node has no DC path, and through the 1e12 Ohm alone the
+* amplifier's operating point lands at a rail. A noiseless 1 nS from the output to the summing
+* node holds it where the auto-zero left it. C_F (1 pF at gain 1) is below 1 GOhm above 160 Hz,
+* so the conductance moves nothing in the band that counts, and a controlled source adds no noise.
+GDC xcol.x VOUT xcol.x VOUT 1n
+
 .control
 set num_threads=1
 
@@ -63,6 +70,8 @@ write noise_az.raw onoise_spectrum
 alterparam az=0
 alterparam xfer=1
 reset
+op
+print v(vout) v(xcol.x)
 noise v(vout) VPH dec 20 10 10g
 setplot noise5
 write noise_xfer.raw onoise_spectrum

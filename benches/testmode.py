@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import raw, slope  # noqa: E402
-from measure.frames import falling_edges, frame_outputs, sample_at  # noqa: E402
+from measure.frames import frame_outputs  # noqa: E402
 
 LOG_CURRENTS = np.array([20e-9, 2e-9, 200e-12, 20e-12])  # DEC 0 to 3, the order the sequencer runs
 OUT_LOW = 0.3  # V, the gain stage's lowest output
@@ -13,9 +13,8 @@ OUT_HEADROOM = 0.4  # V, below VDD
 
 plot = raw.select(raw.read(os.path.join(os.environ["SIGNOFF_DIR"], "testmode.raw")), "Transient")
 time = plot["time"]
-outputs = frame_outputs(time, plot["v(done)"], plot["v(vout)"], 0.6, 10, before=20e-9)
-vcm = sample_at(time, plot["v(xcol.vcm)"], falling_edges(time, plot["v(done)"], 0.6), before=20e-9)
-linear, tested, diode = outputs[0:2], outputs[2:6], outputs[6:10]
+outputs = frame_outputs(time, plot["v(done)"], plot["v(vout)"], 0.6, 12, before=20e-9)
+linear, linear_diode, tested, diode = outputs[0:2], outputs[2:4], outputs[4:8], outputs[8:12]
 
 # LOG SLOPE
 slope_test = slope.slope_mv_dec(LOG_CURRENTS, tested)
@@ -39,11 +38,16 @@ print(f"window_margin_low_mv = {margin_low:.1f}")
 print(f"window_margin_high_mv = {margin_high:.1f}")
 
 # LINEAR FRAMES
-# 20 pA then 200 pA for 16 TINT cycles: the outputs above V_CM must scale tenfold
-ratio = (linear[1] - vcm[1]) / (linear[0] - vcm[0])
+# 20 pA then 200 pA from the tester, against photodiode frames of the same two charges. The
+# step between the two frames drops the offset of the reset sample and the dark charge, so the
+# test path's conversion gain is compared with the light path's.
+step_test = linear[1] - linear[0]
+step_diode = linear_diode[1] - linear_diode[0]
 print(f"vout_linear_20pA_v = {linear[0]:.4f}")
 print(f"vout_linear_200pA_v = {linear[1]:.4f}")
-print(f"linear_gain_err_pct = {100 * (ratio / 10 - 1):.2f}")
+print(f"vout_linear_diode_low_v = {linear_diode[0]:.4f}")
+print(f"vout_linear_diode_high_v = {linear_diode[1]:.4f}")
+print(f"linear_gain_err_pct = {100 * (step_test / step_diode - 1):.2f}")
 
 if margin_low < 0 or margin_high < 0:
     sys.exit("a log decade is clipped by the output range")

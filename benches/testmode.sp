@@ -1,24 +1,29 @@
-AMILOG production test against the photodiode, gain 4, TINT 3, tester with pad and channel
+AMILOG production test against the photodiode, gain 4, TINT 1 and 3, tester with pad and channel
 * Run by benches/cosim.py in two passes: pass 1 co-simulates the sequencer and records its
 * drivers, pass 2 replays them into the column and the tester (the logic has no analog input).
 .param pass=2
 .csparam pass={pass}
-.param gain=4 tint=3
-.param tclk=1u
-.param tlog={6410*tclk} tdiode={18910*tclk} tdiode0={18911*tclk} tframe={3097*tclk}
+.param gain=4 tint=1 tint_later=3 tclk=1u
+.param tdlin={8300*tclk} tdlin0={8301*tclk} tlin={1049*tclk}
+.param tlog={10550*tclk} tdiode={23050*tclk} tdiode0={23051*tclk} tframe={3097*tclk}
+.param tint_at={tlog - 50*tclk}
 
 .if (pass == 1)
 .model amilog_seq_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/amilog_seq"]
 .include $ROOT/benches/include/sequenced.inc
 
 * SEQUENCE
-* linear test at V_LOG 2.4 V, window off: two frames of 3141 cycles from the START seen at 6 us
-* log test at V_LOG 3.0 V, window on: four frames of 3097 cycles from the START seen at 6410 us
-* photodiode frames, same settings: four frames of 3097 cycles from the START seen at 18911 us
+* The tester sets V_LOG, OSEL and TINT before each START, as the frame table asks.
+* linear test at V_LOG 2.4 V, window off, TINT 1: two frames of 4133 cycles from the START seen at 6 us
+* photodiode linear frames, same settings: two normal frames of 1049 cycles from 8301 us
+* log test at V_LOG 3.0 V, window on, TINT 3: four frames of 3097 cycles from 10550 us
+* photodiode log frames, same settings: four frames of 3097 cycles from 23051 us
 VSTART STARTS 0 PWL(0 0 {5*tclk} 0 {5*tclk + 2n} {vdd_d} {20*tclk} {vdd_d} {20*tclk + 2n} 0
++ {tdlin} 0 {tdlin + 2n} {vdd_d} {tdlin0 + 1.5*tlin} {vdd_d} {tdlin0 + 1.5*tlin + 2n} 0
 + {tlog - tclk} 0 {tlog - tclk + 2n} {vdd_d} {tlog + 20*tclk} {vdd_d} {tlog + 20*tclk + 2n} 0
 + {tdiode} 0 {tdiode + 2n} {vdd_d} {tdiode0 + 3.5*tframe} {vdd_d} {tdiode0 + 3.5*tframe + 2n} 0)
-VTEN TEN 0 PWL(0 {vdd_d} {tdiode - 5*tclk} {vdd_d} {tdiode - 5*tclk + 2n} 0)
+VTEN TEN 0 PWL(0 {vdd_d} {tdlin - 10*tclk} {vdd_d} {tdlin - 10*tclk + 2n} 0
++ {tlog - 50*tclk} 0 {tlog - 50*tclk + 2n} {vdd_d} {tdiode - 5*tclk} {vdd_d} {tdiode - 5*tclk + 2n} 0)
 VREG REGS 0 PWL(0 0 {tlog - 50*tclk} 0 {tlog - 50*tclk + 2n} {vdd_d})
 VOSEL OSELS 0 PWL(0 0 {tlog - 50*tclk} 0 {tlog - 50*tclk + 2n} {vdd_d})
 .else
@@ -29,10 +34,15 @@ VOSEL OSELS 0 PWL(0 0 {tlog - 50*tclk} 0 {tlog - 50*tclk + 2n} {vdd_d})
 VLOGS VLOGS 0 PWL(0 2.4 {tlog - 50*tclk} 2.4 {tlog - 50*tclk + 100n} 3.0)
 
 * TESTER AND LIGHT
-* the tester follows DEC while the sequencer asserts TEST; the photodiode sees 20 nA to 20 pA,
-* a decade a frame, from two cycles into each photodiode frame
+* The tester follows DEC while the sequencer asserts TEST. The photodiode frames start two cycles
+* into each frame. A frame collects charge from the reset's release to the opening of XS, N + 3
+* cycles, so 0.37 pA and 3.7 pA over 1027 cycles give the charge of 20 pA and 200 pA over the
+* linear test's 19; then 20 nA to 20 pA, a decade a frame.
 XTST ITEST DEC0 DEC1 TEST 0 tester cpad=15p
-BIPH PH 0 I = time < {tdiode0 + 2*tclk} ? 0 : 20n*pow(10, -floor((time - {tdiode0} - 2*{tclk})/{tframe}))
+BIPH PH 0 I = time < {tdlin0 + 2*tclk} ? 0 :
++ time < {tdlin0 + tlin + 2*tclk} ? {20p*19/1027} :
++ time < {tdlin0 + 2*tlin + 2*tclk} ? {200p*19/1027} :
++ time < {tdiode0 + 2*tclk} ? 0 : 20n*pow(10, -floor((time - {tdiode0} - 2*{tclk})/{tframe}))
 .endif
 
 .tran 1u {tdiode0 + 4*tframe + 5*tclk}
@@ -44,7 +54,7 @@ if pass = 1
   run
   write logic.raw
 else
-  save v(vout) v(done) v(xcol.vcm) v(itest) v(test)
+  save v(vout) v(done) v(itest) v(test)
   run
   write testmode.raw
 end

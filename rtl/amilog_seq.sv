@@ -10,16 +10,16 @@
 //   frame            R         N         length
 //   normal           4         1024 T    1024 T + 25
 //   test, log        4         1024 T    1024 T + 25
-//   test, linear     1024 T    16 T      1040 T + 21
+//   test, linear     4096 T    16 T      4112 T + 21
 //
 // Phases within a frame, by first cycle:
 //
-//   RST_PX                    0          R cycles
-//   integration               R          N cycles, RS from R + N - 4
+//   RST_PX, RS                0          R cycles, RS to the end of the frame
+//   integration               R          N cycles
 //   SHS, XS                   R + N      3 cycles, then SHS alone for 1
 //   gap                       R + N + 4
 //   second reset              R + N + 5  to the next frame's integration
-//   SHR, XS                   R + N + 8  3 cycles, then SHR alone for 1, RS ends
+//   SHR, XS                   R + N + 8  3 cycles, then SHR alone for 1
 //   AZ                        1          to R + N + 15 (from 0 when the frame leaves idle)
 //   gap                       R + N + 16
 //   XFER                      R + N + 17 4 cycles, DONE at R + N + 20
@@ -63,7 +63,7 @@ module amilog_seq (
   } phase_t;
 
   phase_t      phase, phase_next;
-  logic [13:0] count, count_next;    // cycles left in the phase, minus one
+  logic [15:0] count, count_next;    // cycles left in the phase, minus one
   logic [3:0]  periods, periods_next;
   logic [1:0]  frame, frame_next;
   logic        test_mode, test_mode_next;
@@ -87,7 +87,7 @@ module amilog_seq (
   // PHASE SEQUENCE
   always_comb begin
     phase_next  = phase;
-    count_next  = count - 14'd1;
+    count_next  = count - 16'd1;
     frame_next  = frame;
     begin_frame = 1'b0;
 
@@ -103,38 +103,38 @@ module amilog_seq (
       RESET:
         if (count == '0) begin
           phase_next = INTEGRATE;
-          count_next = linear ? {6'd0, periods, 4'd0} - 14'd1
-                              : {periods, 10'd0} - 14'd1;
+          count_next = linear ? {8'd0, periods, 4'd0} - 16'd1
+                              : {2'd0, periods, 10'd0} - 16'd1;
         end
 
       INTEGRATE:
         if (count == '0) begin
           phase_next = SAMPLE_SIGNAL;
-          count_next = 14'd4;
+          count_next = 16'd4;
         end
 
       SAMPLE_SIGNAL:
         if (count == '0) begin
           phase_next = RESET_AGAIN;
-          count_next = 14'd2;
+          count_next = 16'd2;
         end
 
       RESET_AGAIN:
         if (count == '0) begin
           phase_next = SAMPLE_RESET;
-          count_next = 14'd3;
+          count_next = 16'd3;
         end
 
       SAMPLE_RESET:
         if (count == '0) begin
           phase_next = AUTOZERO;
-          count_next = 14'd4;
+          count_next = 16'd4;
         end
 
       AUTOZERO:
         if (count == '0) begin
           phase_next = TRANSFER;
-          count_next = 14'd3;
+          count_next = 16'd3;
         end
 
       TRANSFER:
@@ -165,9 +165,11 @@ module amilog_seq (
     endcase
 
     // The linear hold keeps the pixel in reset while the test line settles at the new current.
+    // From idle the line must fall about 0.4 V on the tester's current (3 ms at 20 pA), hence
+    // 4096 cycles a TINT unit.
     if (begin_frame) begin
       phase_next = RESET;
-      count_next = linear_next ? {periods_next, 10'd0} - 14'd1 : 14'd3;
+      count_next = linear_next ? {periods_next, 12'd0} - 16'd1 : 16'd3;
     end
   end
 
@@ -199,18 +201,21 @@ module amilog_seq (
       end
       // The amplifier stays in auto-zero through the frame, so its input is never left floating
       // for a whole integration; after a transfer it waits one cycle before closing again.
+      // RS stays on through the frame, so the column line is always driven by the pixel and
+      // its edges fall in reset, where PH is held (a line left at ground stalled the simulator).
       RESET: begin
+        rs_next     = 1'b1;
         rst_px_next = 1'b1;
         az_next     = (phase != TRANSFER);
       end
       INTEGRATE: begin
-        rs_next = (count_next < 14'd4);
+        rs_next = 1'b1;
         az_next = 1'b1;
       end
       SAMPLE_SIGNAL: begin
         rs_next  = 1'b1;
         shs_next = (count_next != '0);
-        xs_next  = (count_next >= 14'd2);
+        xs_next  = (count_next >= 16'd2);
         az_next  = 1'b1;
       end
       // The reset level is sampled with the reset still on, because at high light a released
@@ -229,10 +234,12 @@ module amilog_seq (
         az_next     = 1'b1;
       end
       AUTOZERO: begin
+        rs_next     = 1'b1;
         rst_px_next = 1'b1;
         az_next     = (count_next != '0);
       end
       TRANSFER: begin
+        rs_next     = 1'b1;
         rst_px_next = 1'b1;
         xfer_next   = 1'b1;
         done_next   = (count_next == '0);

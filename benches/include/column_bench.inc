@@ -4,6 +4,10 @@
 .include spice/column.spice
 .include benches/include/photodiode.inc
 
+* CURRENT TOLERANCE
+* the photodiode node carries 1 fA to 1 uA, and ngspice's default current tolerance is 1 pA
+.option abstol=1e-14
+
 * SUPPLIES AND BENCH LEVELS
 VDD VDD 0 {vdd}
 VDDD VDD_D 0 {vdd_d}

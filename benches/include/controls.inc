@@ -11,7 +11,8 @@ VRST1 RSTA 0 PWL(0 {vdd_d} {tfirst + 4*tclk} {vdd_d} {tfirst + 4*tclk + redge} 0
 VRST2 RSTB RSTA PULSE(0 {vdd_d} {tsig + 5*tclk} {redge} {redge} {20*tclk - redge} {tframe})
 RRSTPX RSTB RST_PX 1k
 
-VRS1 RSA 0 PULSE(0 {vdd_d} {tsig - 4*tclk} {redge} {redge} {16*tclk - redge} {tframe})
+* row select on from the first frame, as the sequencer holds it through back-to-back frames
+VRS1 RSA 0 PWL(0 0 {tfirst} 0 {tfirst + redge} {vdd_d})
 RRS RSA RS 1k
 
 VSHS1 SHSA 0 PWL(0 {vdd_d} {tfirst} {vdd_d} {tfirst + redge} 0)

@@ -1,7 +1,8 @@
 * SEQUENCER ALONE
 * The logic pass of a sequenced bench: the co-simulated RTL, its kit drivers, the route and the
-* column's level shifters as its load. Needs .params tint (1 to 15), gain (1 to 4) and tclk, the
-* .model amilog_seq_sim line and the sources STARTS, TEN, REGS and OSELS (modes.inc has them held).
+* column's level shifters as its load. Needs .params tint, tint_later and tint_at (TINT 1 to 15),
+* gain (1 to 4) and tclk, the .model amilog_seq_sim line and the sources STARTS, TEN, REGS and
+* OSELS (modes.inc has them held).
 .include benches/include/sequencer.inc
 
 * CLOCK AND STATIC INPUTS
@@ -21,13 +22,15 @@ VGA0 GA0 0 {(gain - 1 - 2*floor((gain - 1)/2))*vdd_d}
 RGA0 GA0 GAIN0 1k
 VGA1 GA1 0 {floor((gain - 1)/2)*vdd_d}
 RGA1 GA1 GAIN1 1k
-VTI0 TI0 0 {(tint - 2*floor(tint/2))*vdd_d}
+* TINT holds tint and changes to tint_later at tint_at, for a tester that sets it between regions
+.func tbit(value, k) {(floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1)))*vdd_d}
+VTI0 TI0 0 PWL(0 {tbit(tint, 0)} {tint_at} {tbit(tint, 0)} {tint_at + 2n} {tbit(tint_later, 0)})
 RTI0 TI0 TINT0 1k
-VTI1 TI1 0 {(floor(tint/2) - 2*floor(tint/4))*vdd_d}
+VTI1 TI1 0 PWL(0 {tbit(tint, 1)} {tint_at} {tbit(tint, 1)} {tint_at + 2n} {tbit(tint_later, 1)})
 RTI1 TI1 TINT1 1k
-VTI2 TI2 0 {(floor(tint/4) - 2*floor(tint/8))*vdd_d}
+VTI2 TI2 0 PWL(0 {tbit(tint, 2)} {tint_at} {tbit(tint, 2)} {tint_at + 2n} {tbit(tint_later, 2)})
 RTI2 TI2 TINT2 1k
-VTI3 TI3 0 {floor(tint/8)*vdd_d}
+VTI3 TI3 0 PWL(0 {tbit(tint, 3)} {tint_at} {tbit(tint, 3)} {tint_at + 2n} {tbit(tint_later, 3)})
 RTI3 TI3 TINT3 1k
 
 XSEQ CLK RST_N START TEST_EN REGION OSEL GAIN0 GAIN1 TINT0 TINT1 TINT2 TINT3

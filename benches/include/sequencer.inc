@@ -22,7 +22,9 @@ Alogic [CLK rst_n_d start_d test_en_d region_d osel_d gain0_d gain1_d tint0_d ti
 Aoutputs [rst_px_n_d rs_d test_d shs_n_d shr_n_d xs_n_d az_n_d xfer_d g0_d g1_d g2_d g3_d win_d dec0_d dec1_d done_d]
 + [rst_px_n_l rs_l test_l shs_n_l shr_n_l xs_n_l az_n_l xfer_l g0_l g1_l g2_l g3_l win_l dec0_l dec1_l done_l]
 + sequencer_out
-.model sequencer_out dac_bridge out_low=0 out_high={vdd_d} out_undef={vdd_d/2} t_rise=1n t_fall=1n
+* 3 ns ramps into the kit drivers, whose own edges reach the route; with 1 ns the ff_hot logic
+* pass stopped at the first frame edge (notes/009-logic-pass-stops-at-ff-hot.md)
+.model sequencer_out dac_bridge out_low=0 out_high={vdd_d} out_undef={vdd_d/2} t_rise=3n t_fall=3n
 
 * OUTPUT DRIVERS
 Xinv_rst_px RST_PX rst_px_n_l VDD_D VSS sg13g2_inv_2

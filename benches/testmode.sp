@@ -15,7 +15,7 @@ AMILOG production test against the photodiode, gain 4, TINT 1 and 3, tester with
 * SEQUENCE
 * The tester sets V_LOG, OSEL and TINT before each START, as the frame table asks.
 * linear test at V_LOG 2.4 V, window off, TINT 1: two frames of 4133 cycles from the START seen at 6 us
-* photodiode linear frames, same settings: two normal frames of 1049 cycles from 8301 us
+* photodiode linear frames, V_LOG 2.0 V: two normal frames of 1049 cycles from 8301 us
 * log test at V_LOG 3.0 V, window on, TINT 3: four frames of 3097 cycles from 10550 us
 * photodiode log frames, same settings: four frames of 3097 cycles from 23051 us
 VSTART STARTS 0 PWL(0 0 {5*tclk} 0 {5*tclk + 2n} {vdd_d} {20*tclk} {vdd_d} {20*tclk + 2n} 0
@@ -31,7 +31,11 @@ VOSEL OSELS 0 PWL(0 0 {tlog - 50*tclk} 0 {tlog - 50*tclk + 2n} {vdd_d})
 .include $ROOT/benches/include/route.inc
 .include $ROOT/benches/include/tester.inc
 .include replay.inc
-VLOGS VLOGS 0 PWL(0 2.4 {tlog - 50*tclk} 2.4 {tlog - 50*tclk + 100n} 3.0)
+* V_LOG 2.4 V for the linear test, 2.0 V for its photodiode frames, 3.0 V for the log decades.
+* The photodiode frames integrate 1 ms, and at 2.4 V and ff_hot the loads' reverse current
+* changed as PH neared V_LOG, so their step was no longer linear; at 2.0 V it stays constant.
+VLOGS VLOGS 0 PWL(0 2.4 {tdlin - 10*tclk} 2.4 {tdlin - 10*tclk + 100n} 2.0
++ {tlog - 50*tclk} 2.0 {tlog - 50*tclk + 100n} 3.0)
 
 * TESTER AND LIGHT
 * The tester follows DEC while the sequencer asserts TEST. The photodiode frames start two cycles

@@ -24,7 +24,7 @@ if len(runs) != 1:
 folder = os.path.dirname(runs[0])
 plot = raw.select(raw.read(runs[0]), "Transient")
 outputs = frame_outputs(plot["time"], plot["v(done)"], plot["v(vout)"], 0.6, 1 + FRAMES * len(VLOGS), before=20e-9)
-with open(os.path.join(folder, "post.log")) as handle:
+with open(os.path.join(folder, "command.log")) as handle:
     figures = [line.strip() for line in handle if " = " in line]
 
 # PLOT
@@ -48,6 +48,7 @@ os.makedirs("runs/typical", exist_ok=True)
 name = os.path.join("runs", "typical", datetime.datetime.now().strftime("%Y%m%d-%H%M") + ".md")
 with open(name, "w") as handle:
     handle.write(f"# make typical, {stamp}\n\n")
+    handle.write("Written by benches/typical_report.py from the run folder.\n\n")
     handle.write("Command: `make typical` (signoff sim signoff/amilog.toml column_typ --corner tt). "
                  "Source: schematic, tt, 27 C, 3.3 V, TINT 1 (1.024 ms), gain 1.\n\n")
     handle.write("| photocurrent | " + " | ".join(f"V_LOG {v:.1f} V" for v in VLOGS) + " |\n")

@@ -39,9 +39,9 @@ print(f"window_margin_high_mv = {margin_high:.1f}")
 print(f"window_margin_mv = {min(margin_low, margin_high):.1f}")
 
 # LINEAR FRAMES
-# 20 pA then 200 pA from the tester, against photodiode frames of the same two charges. The
-# step between the two frames drops the offset of the reset sample and the dark charge, so the
-# test path's conversion gain is compared with the light path's.
+# 20 pA then 200 pA from the tester, against photodiode flashes of the same currents and
+# length. The step between the two frames drops the offset of the reset sample and the dark
+# charge, so the test path's conversion gain is compared with the light path's.
 step_test = linear[1] - linear[0]
 step_diode = linear_diode[1] - linear_diode[0]
 print(f"vout_linear_20pA_v = {linear[0]:.4f}")

@@ -15,7 +15,7 @@ AMILOG production test against the photodiode, gain 4, TINT 1 and 3, tester with
 * SEQUENCE
 * The tester sets V_LOG, OSEL and TINT before each START, as the frame table asks.
 * linear test at V_LOG 2.4 V, window off, TINT 1: two frames of 4133 cycles from the START seen at 6 us
-* photodiode linear frames, V_LOG 2.0 V: two normal frames of 1049 cycles from 8301 us
+* photodiode linear frames, same settings: two normal frames of 1049 cycles from 8301 us
 * log test at V_LOG 3.0 V, window on, TINT 3: four frames of 3097 cycles from 10550 us
 * photodiode log frames, same settings: four frames of 3097 cycles from 23051 us
 VSTART STARTS 0 PWL(0 0 {5*tclk} 0 {5*tclk + 2n} {vdd_d} {20*tclk} {vdd_d} {20*tclk + 2n} 0
@@ -31,22 +31,21 @@ VOSEL OSELS 0 PWL(0 0 {tlog - 50*tclk} 0 {tlog - 50*tclk + 2n} {vdd_d})
 .include $ROOT/benches/include/route.inc
 .include $ROOT/benches/include/tester.inc
 .include replay.inc
-* V_LOG 2.4 V for the linear test, 2.0 V for its photodiode frames, 3.0 V for the log decades.
-* The photodiode frames integrate 1 ms, and at 2.4 V and ff_hot the loads' reverse current
-* changed as PH neared V_LOG, so their step was no longer linear; at 2.0 V it stays constant.
-VLOGS VLOGS 0 PWL(0 2.4 {tdlin - 10*tclk} 2.4 {tdlin - 10*tclk + 100n} 2.0
-+ {tlog - 50*tclk} 2.0 {tlog - 50*tclk + 100n} 3.0)
+VLOGS VLOGS 0 PWL(0 2.4 {tlog - 50*tclk} 2.4 {tlog - 50*tclk + 100n} 3.0)
 
 * TESTER AND LIGHT
-* The tester follows DEC while the sequencer asserts TEST. The photodiode frames start two cycles
-* into each frame. A frame collects charge from the reset's release to the opening of XS, N + 3
-* cycles, so 0.37 pA and 3.7 pA over 1027 cycles give the charge of 20 pA and 200 pA over the
-* linear test's 19; then 20 nA to 20 pA, a decade a frame.
+* The tester follows DEC while the sequencer asserts TEST. A frame collects charge from the
+* reset's release to the opening of XS, N + 3 cycles, so a linear test frame sees the tester's
+* current for 19 cycles. Its photodiode frames see a flash of the same current over the same 19
+* cycles before XS opens (cycles 1012 to 1031 of a normal frame), because at 70 C the loads'
+* leakage over a whole 1 ms frame depends on PH and bends the step. The log frames see 20 nA to
+* 20 pA, a decade a frame, from two cycles into each frame.
 XTST ITEST DEC0 DEC1 TEST 0 tester cpad=15p
-BIPH PH 0 I = time < {tdlin0 + 2*tclk} ? 0 :
-+ time < {tdlin0 + tlin + 2*tclk} ? {20p*19/1027} :
-+ time < {tdlin0 + 2*tlin + 2*tclk} ? {200p*19/1027} :
-+ time < {tdiode0 + 2*tclk} ? 0 : 20n*pow(10, -floor((time - {tdiode0} - 2*{tclk})/{tframe}))
+.param tflash={1012*tclk} tflash_end={1031.5*tclk}
+IFLASH PH 0 PWL(0 0 {tdlin0 + tflash} 0 {tdlin0 + tflash + 2n} 20p {tdlin0 + tflash_end} 20p
++ {tdlin0 + tflash_end + 2n} 0 {tdlin0 + tlin + tflash} 0 {tdlin0 + tlin + tflash + 2n} 200p
++ {tdlin0 + tlin + tflash_end} 200p {tdlin0 + tlin + tflash_end + 2n} 0)
+BIPH PH 0 I = time < {tdiode0 + 2*tclk} ? 0 : 20n*pow(10, -floor((time - {tdiode0} - 2*{tclk})/{tframe}))
 .endif
 
 .tran 1u {tdiode0 + 4*tframe + 5*tclk}

@@ -4,16 +4,20 @@
 .include spice/column.spice
 .include benches/include/photodiode.inc
 
-* CURRENT TOLERANCE
-* the photodiode node carries 1 fA to 1 uA, and ngspice's default current tolerance is 1 pA
-.option abstol=1e-14
+* SIMULATOR OPTIONS
+* The photodiode node carries 1 fA to 1 uA, and ngspice's default current tolerance is 1 pA.
+* 0.1 fF on every node keeps nodes that float on femtoamperes from stalling the step control
+* at switching edges (notes/007-column-line-at-ground-stalls-simulator.md); it is below 1% of C_PH.
+.option abstol=1e-14 cshunt=1e-16
 
 * SUPPLIES AND BENCH LEVELS
 VDD VDD 0 {vdd}
 VDDD VDD_D 0 {vdd_d}
 VRSTS VRSTS 0 2.8
 RRST VRSTS VRST 100
+CPAD_VRST VRST 0 15p  ; analog pad of the reset level
 RLOG VLOGS VLOG 1k
+CPAD_VLOG VLOG 0 15p  ; analog pad of V_LOG
 IBIAS VDD IBIAS 10u
 RBIAS VDD IBIAS 100meg  ; bias source output resistance
 

@@ -1,10 +1,15 @@
-"""Two-pass run of a sequenced bench: the logic first, then the column with the logic replayed.
+"""Command-bench runner: the corner's header and cells in front of a bench deck, with retries.
 
-The sequencer has no analog input, so its drivers' waveforms do not depend on the column. Pass 1
-co-simulates the RTL (d_cosim with Icarus) with its kit drivers, its route and the column's
-level shifters as load, and records each driver's output. Pass 2 drives the same route from
-those waveforms into the column. A coupled run stalled at switching edges, because d_cosim
-can't abandon a time step that ngspice later rejects (notes/004).
+A deck with a `.if (pass == 1)` branch runs in two passes: the logic first, then the column with
+the logic replayed. The sequencer has no analog input, so its drivers' waveforms do not depend on
+the column. Pass 1 co-simulates the RTL (d_cosim with Icarus) with its kit drivers, its route
+and the column's level shifters as load, and records each driver's output. Pass 2 drives the
+same route from those waveforms into the column. A coupled run stalled at switching edges,
+because d_cosim can't abandon a time step that ngspice later rejects (notes/004). Other decks
+run in one pass.
+
+A run that stops with "timestep too small" is run again with a slightly different relative
+tolerance, at most twice, and every attempt keeps its deck and log (notes/011).
 
 Usage: python3 benches/cosim.py BENCH, as a signoff command bench.
 """
@@ -23,6 +28,8 @@ from measure import raw  # noqa: E402
 DRIVERS = "RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN DEC0 DEC1 DONE".split()
 FAILURES = re.compile(r"^(Error|ERROR)|Timestep too small|time reversal|simulation\(s\) aborted",
                       re.MULTILINE)
+STALL = re.compile(r"Timestep too small")
+RETRY_RELTOL = ["8e-5", "1.25e-4"]  # after the header's 1e-4
 STEP = 1e-3  # V, a driver sample that moves less than this from the straight line is dropped
 
 
@@ -50,7 +57,7 @@ def select_pass(body, stage):
     return "\n".join(kept)
 
 
-def deck(bench, folder, stage):
+def deck(bench, folder, stage, name, option=""):
     """The bench deck for one pass, with the corner's header and cells in front."""
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
@@ -59,23 +66,35 @@ def deck(bench, folder, stage):
     body = body.replace("$ROOT", ROOT)
     body = re.sub(r"^\.param pass=2$", f".param pass={stage}", body, count=1, flags=re.MULTILINE)
     body = select_pass(body, stage)
-    path = os.path.join(folder, f"pass{stage}.sp")
+    path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write(f"{title}\n{header}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
+        handle.write(f"{title}\n{header}\n{option}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
     return path
 
 
-def simulate(path, folder):
-    log = path[:-3] + ".log"
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, env=environment,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    problems = FAILURES.findall(text)
-    if result.returncode != 0 or problems:
-        sys.exit(f"{os.path.basename(path)} failed (exit {result.returncode}, {len(problems)} errors); see {log}")
+def simulate(bench, folder, stage, name):
+    """Run one pass; a stalled run is retried with another relative tolerance."""
+    options = [""] + [f".option reltol={value}" for value in RETRY_RELTOL]
+    for attempt, option in enumerate(options):
+        label = name if attempt == 0 else f"{name}_retry{attempt}"
+        path = deck(bench, folder, stage, label, option)
+        log = path[:-3] + ".log"
+        environment = dict(os.environ, PDK="ihp-sg13g2")
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", path], cwd=folder, env=environment,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        with open(log) as handle:
+            text = handle.read()
+        problems = FAILURES.findall(text)
+        if result.returncode == 0 and not problems:
+            return
+        stalled = STALL.search(text) is not None
+        message = f"{label}.sp failed (exit {result.returncode}, {len(problems)} errors); see {log}"
+        if not stalled or attempt == len(options) - 1:
+            sys.exit(message)
+        with open(os.path.join(folder, "retries.log"), "a") as handle:
+            handle.write(f"{message}; stalled, run again with {options[attempt + 1]}\n")
+        sys.stderr.write(f"{label}: stalled, run again with {options[attempt + 1]}\n")
 
 
 def corners(time, value):
@@ -112,12 +131,18 @@ def main():
     with open(os.path.join(folder, ".spiceinit"), "a") as handle:
         handle.write(f"\nsetcs sourcepath = ( $sourcepath {ROOT} )\n")
 
-    simulate(deck(bench, folder, 1), folder)
-    replay(folder)
-    simulate(deck(bench, folder, 2), folder)
+    with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
+        two_pass = re.search(r"^\.if \(pass == 1\)$", handle.read(), re.MULTILINE) is not None
+    if two_pass:
+        simulate(bench, folder, 1, "pass1")
+        replay(folder)
+        simulate(bench, folder, 2, "pass2")
+    else:
+        simulate(bench, folder, 2, "run")
 
     post = {"column": ["benches/column.py", "column"], "column_typ": ["benches/column.py", "column_typ"],
-            "testmode": ["benches/testmode.py"]}[bench]
+            "testmode": ["benches/testmode.py"], "slope": ["benches/slope.py"],
+            "knee": ["benches/knee.py"], "fpn": ["benches/fpn.py"], "supply": ["benches/supply.py"]}[bench]
     result = subprocess.run([sys.executable, *post], cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0:

@@ -18,9 +18,21 @@ is elsewhere. Runs that showed it at tt, all to 13 ms:
 | a clamp holding the idle line at 0.1 V | stop at the next SHS edge |
 | RS held on through the frames | no stop, 25 ms at tt and at ff_hot |
 
-Fix: the sequencer holds RS from the first reset cycle to the end of the frame, and
+Fix, first part: the sequencer holds RS from the first reset cycle to the end of the frame, and
 benches/include/controls.inc does the same. The line is then always driven by the pixel, and
 the only RS edges fall in reset, where PH is held at VRST. The sink's 3 uA now flows through
-the integration too. `.option abstol=1e-14` stays in benches/include/column_bench.inc, because
-the photodiode node carries 1 fA; in every bench it stalled the logic pass of the sequenced
-benches, so it is kept out of signoff/amilog.toml.
+the integration too.
+
+That was not enough. The next full run stopped the same way at the SHR edge (slope at tt,
+4.188 ms, and three of the twenty fpn samples at 2.09 ms) and in the first frame of testmode at
+tt (6.7 us). Rerun of the slope deck at tt to its full length: it stopped as in CI as it was,
+and ran through with any one of abstol at its default, reltol 1e-3, 15 pF on VRST and VLOG, or
+0.1 fF on every node (cshunt). A shorter .tran of the same deck ran through unchanged, so the
+stop depends on the step sequence, not on the circuit's state.
+
+Fix, second part: benches/include/column_bench.inc gives VRST and VLOG the 15 pF of the analog
+pad that brings them onto the chip, and sets `.option abstol=1e-14 cshunt=1e-16`. The
+photodiode node carries 1 fA, so the current tolerance stays below it, and 0.1 fF is below 1%
+of C_PH. With both, the slope deck and the fpn sample 10 deck ran to their ends at the first
+try. In every bench abstol stalled the logic pass of the sequenced benches, so the options stay
+with the column benches and out of signoff/amilog.toml.

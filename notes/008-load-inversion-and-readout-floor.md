@@ -1,6 +1,7 @@
 # Loads' inversion coefficient at 20 nA and the readout floor
 
-Not a failure: the two figures the plan budgets for the pixel (design review R3 and R4).
+Not a failure: the two figures that "AMILOG column architecture" (section Blocks, pixel) budgets
+for the pixel, design review R3 and R4.
 
 Inversion coefficient of each load (hv PMOS 2/2 um) at 20 nA, from the gm/ID tables of
 sizing/gmid.py (L = 2 um): IC = (1/r - 0.5)^2 - 0.25, where r is gm/ID at 10 nA/um over its
@@ -12,7 +13,7 @@ weak-inversion value.
 | tt, 27 C | 22.1 /V | 25.6 /V | 0.19 |
 | ff, 70 C | 19.6 /V | 21.9 /V | 0.13 |
 
-The plan asked for 0.03 at ff_hot. W/L 1 was kept for the knee shift (notes/001), and the slope
+That budget asks for 0.03 at ff_hot. W/L 1 was kept for the knee shift (notes/001), and the slope
 bench holds the slope inside 90 to 210 mV/dec at every corner with these loads.
 
 Readout floor: the PH level at which the follower's gain (column line over PH, follower, row
@@ -28,4 +29,4 @@ select and the column sink at 3 uA from the bias block) has fallen 10% below its
 | ff_hot | 0.843 | 0.77 V | 0.13 V | 2.02 V | 1.25 V |
 
 The sink itself is 10% below its current at a column level of 0.15 to 0.22 V (PH 0.82 to
-1.03 V), inside the plan's 1.05 V budget at ss_cold.
+1.03 V), inside the 1.05 V budgeted at ss_cold in the same document (section Operation, readout floor).

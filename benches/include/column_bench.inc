@@ -4,11 +4,9 @@
 .include spice/column.spice
 .include benches/include/photodiode.inc
 
-* SIMULATOR OPTIONS
-* The photodiode node carries 1 fA to 1 uA, and ngspice's default current tolerance is 1 pA.
-* 0.1 fF on every node keeps nodes that float on femtoamperes from stalling the step control
-* at switching edges (notes/007-column-line-at-ground-stalls-simulator.md); it is below 1% of C_PH.
-.option abstol=1e-14 cshunt=1e-16
+* CURRENT TOLERANCE
+* the photodiode node carries 1 fA to 1 uA, and ngspice's default current tolerance is 1 pA
+.option abstol=1e-14
 
 * SUPPLIES AND BENCH LEVELS
 VDD VDD 0 {vdd}

@@ -26,6 +26,30 @@ Vatteroni et al., "Linear-Logarithmic CMOS Pixel With Tunable Dynamic Range".
 
 RESULTS_TABLE
 
+![Output against photocurrent at tt](doc/column_typical.png)
+
+The plot is the record of `make typical` (runs/typical/20261223-0443.md): schematic, tt, 27 C,
+1 ms, gain 1. The dotted lines are the dark outputs.
+
+## Ports
+
+| port | level | function |
+|---|---|---|
+| PH | | photodiode node of the read pixel (the photodiode is a bench model) |
+| VOUT | 0.3 V to VDD - 0.4 V | output to the ADC, 2 pF sampling load |
+| ITEST | | tester pin, held near 0.8 V in test mode |
+| IBIAS | 10 uA | bias current input |
+| VRST, VLOG | 2.8 V; 2.4 to 3.0 V | reset level and log reference from the bench |
+| RST_PX, RS, TEST, SHS, SHR, XS, AZ, XFER, G0 to G3, WIN | 1.2 V | switch controls from the sequencer, shifted to 3.3 V inside |
+| VDD, VDD_D, VSS | 3.3 V, 1.2 V, 0 V | supplies |
+
+The sequencer (rtl/amilog_seq.sv) takes CLK, RST_N, START, TEST_EN, REGION, TINT[3:0],
+GAIN[1:0] and OSEL, and drives the switch controls, GSEL[3:0], DEC[1:0] and DONE. Its frame
+table is at the top of the file. A test runs as one START per region: REGION 0 gives two linear
+frames (20 pA, then 200 pA, 16 TINT cycles each after a 4096 TINT-cycle hold in reset with TEST
+on), REGION 1 the four log decades (20 nA down to 20 pA). The tester sets V_LOG, GAIN, OSEL and
+TINT before each START and follows DEC while TEST is high.
+
 ## Setting up and running
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice with d_cosim, Icarus
@@ -60,6 +84,9 @@ so when those exist.
   the level shifters as load. Pass 2 replays the drivers' waveforms into the column. The logic
   has no analog input, so nothing is lost, and a coupled run stalled at switching edges
   (notes/004-cosim-coupled-stall.md).
+- The long benches run through benches/cosim.py as command benches. A run that stops with
+  "timestep too small" is run again with a relative tolerance of 8e-5, then 1.25e-4, and every
+  attempt keeps its deck and log (notes/011-retry-of-stalled-runs.md).
 - Noise is an estimate from .noise in each phase plus the kT/C of each sampling, because the
   circuit is clocked.
 

@@ -31,8 +31,9 @@ and ran through with any one of abstol at its default, reltol 1e-3, 15 pF on VRS
 stop depends on the step sequence, not on the circuit's state.
 
 Fix, second part: benches/include/column_bench.inc gives VRST and VLOG the 15 pF of the analog
-pad that brings them onto the chip, and sets `.option abstol=1e-14 cshunt=1e-16`. The
-photodiode node carries 1 fA, so the current tolerance stays below it, and 0.1 fF is below 1%
-of C_PH. With both, the slope deck and the fpn sample 10 deck ran to their ends at the first
-try. In every bench abstol stalled the logic pass of the sequenced benches, so the options stay
-with the column benches and out of signoff/amilog.toml.
+pad that brings them onto the chip, and sets `.option abstol=1e-14`, because the photodiode
+node carries 1 fA. In every bench abstol stalled the logic pass of the sequenced benches, so it
+stays with the column benches and out of signoff/amilog.toml. The 0.1 fF on every node was
+tried as well and dropped: it made the operating point of the column bench fail at ss_cold
+(three attempts), and the run passed without it. Stops that remain are handled as in
+notes/011-retry-of-stalled-runs.md.

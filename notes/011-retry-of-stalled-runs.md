@@ -16,3 +16,7 @@ Fix: the long benches (slope, knee, fpn, supply, column, column_typ, testmode) r
 benches/cosim.py. A run that stops with "timestep too small" is run again with reltol 8e-5,
 then 1.25e-4, around the header's 1e-4; any other failure, or a third stop, fails the bench.
 Every attempt keeps its deck and log in the run folder, and retries.log lists them.
+
+In the first whole run with retries, six runs stopped once and one (column at ss_cold) three
+times; that one was an operating point that failed with 0.1 fF on every node, since dropped
+(notes/007).

@@ -24,7 +24,45 @@ Vatteroni et al., "Linear-Logarithmic CMOS Pixel With Tunable Dynamic Range".
                           cds (C_S, C_R, switches) --> X --> gainstage (ota, C_F, switches) --> VOUT --> 2 pF
 ```
 
-RESULTS_TABLE
+## Results
+
+Figures of `signoff run signoff/amilog.toml` as CI ran it on a clean clone on 2026-12-23 (commit
+17be20a), at each corner of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot
+(3.0 V, 70 C) and ff_hot (3.6 V, 70 C). Every figure comes from the schematic. The chain noise
+is an estimate from .noise of each phase plus the kT/C of each sampling, because the circuit is
+clocked. log_fpn is the sigma over 20 mismatch samples at tt. Open rows are listed, with their
+reasons, on signoff/pending.
+
+That run ended SIGNOFF FAIL on one item alone: signoff/pending still held a row for the stretch
+row dynamic_range_120, under which nothing fails. The row has been removed since; no CI run has
+been made after that change, so SIGNOFF OPEN is expected but not yet shown.
+
+| row | bench.figure | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
+|---|---|---|---|---|---|---|---|---|
+| log_slope | slope.slope_mv_dec | >= 90 and <= 210 mV/dec | 158.2 | 142.1 | 182.9 | 185.5 | schematic | met |
+| knee_shift | knee.knee_ratio | >= 1.5 x | 4.022 | 2.191 | 5.02 | 9.964 | schematic | met |
+| dynamic_range | model.dr_db | >= 110 dB |  |  |  |  | not built | open |
+| chain_noise | noise.vn_out_uv | <= 400 uV | 466.5 | 445.9 | 500.7 | 496.9 | schematic | open |
+| settling | settle.t_settle_ns | <= 300 ns | 113 | 126 | 145.3 | 101.4 | schematic | met |
+| testmode_slope | testmode.slope_err_pct | <= 10 % | 0.018 | 0.017 | 0.051 | 1.462 | schematic | met |
+| supply_current | supply.i_col_ua | <= 700 uA | 534.6 |  |  |  | schematic | met |
+| dynamic_range_120 | model.dr_db | >= 120 dB |  |  |  |  | not built | stretch, not built |
+| log_fpn | fpn.vout_log_mv | <= 8 mV | 3.813 (sigma, 20 samples) |  |  |  | schematic | stretch, met |
+| function_typical | column_typ.min_decade_step_mv | >= 50 mV | 153.5 |  |  |  | schematic | met |
+| function | column.min_decade_step_mv | >= 50 mV | 154.9 | 132.8 | 180.3 | 182.4 | schematic | met |
+| stability | loop.pm_deg | >= 60 deg | 73.64 | 79.05 | 80.27 | 64.13 | schematic | met |
+| startup | startup.t_ready_us | <= 20 us | 8.04 | 9.69 | 9.47 | 8 | schematic | met |
+| model_agreement | model.slope_err_pct | <= 5 % |  |  |  |  | not built | open |
+| logic_bench | seq_tb.failures | <= 0  |  |  |  |  | not built | open |
+| logic_reset | seq_reset.unknown_outputs | <= 0  |  |  |  |  | not built | open |
+| flow_routed | seq_flow.route_violations | <= 0  |  |  |  |  | not built | open |
+| flow_setup_slack | seq_flow.setup_slack_ns | >= 0 ns |  |  |  |  | not built | open |
+| flow_hold_slack | seq_flow.hold_slack_ns | >= 0 ns |  |  |  |  | not built | open |
+| testin_stability | loop_aux.testin_pm_deg | >= 60 deg | 74.8 | 72.63 | 74.84 | 77.82 | schematic | met |
+| testin_pin_settling | loop_aux.tau_pin_ms | <= 0.3 ms | 0.1685 | 0.1467 | 0.1931 | 0.1918 | schematic | met |
+| vcm_buffer_peaking | loop_aux.vcm_peaking_db | <= 1 dB | 0 | 0 | 0 | 0 | schematic | met |
+| testmode_linear | testmode.linear_gain_err_pct | >= -10 and <= 10 % | 0.87 | 1.01 | -4.16 | -4.3 | schematic | met |
+| testmode_window | testmode.window_margin_mv | >= 0 mV | 2.4 | 165.5 | 3.8 | -210 | schematic | open |
 
 ![Output against photocurrent at tt](doc/column_typical.png)
 
@@ -90,7 +128,26 @@ so when those exist.
 - Noise is an estimate from .noise in each phase plus the kT/C of each sampling, because the
   circuit is clocked.
 
-CI_TIMES
+## CI time
+
+One whole CI run on 8 cores took 2148 s. Seconds per bench are the sum of its runs' wall
+times, which overlap because signoff runs them side by side; a sequenced bench counts both of
+its passes.
+
+| bench | corners | seconds (sum of runs) | longest run |
+|---|---|---|---|
+| column | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1582 | 658 |
+| column_typ | tt (1 run) | 1162 | 1162 |
+| fpn | tt (20 runs) | 1556 | 121 |
+| knee | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2966 | 1405 |
+| loop | ff_hot, ss_cold, ss_hot, tt (4 runs) | 52 | 16 |
+| loop_aux | ff_hot, ss_cold, ss_hot, tt (4 runs) | 426 | 127 |
+| noise | ff_hot, ss_cold, ss_hot, tt (4 runs) | 79 | 21 |
+| settle | ff_hot, ss_cold, ss_hot, tt (4 runs) | 168 | 46 |
+| slope | ff_hot, ss_cold, ss_hot, tt (4 runs) | 734 | 416 |
+| startup | ff_hot, ss_cold, ss_hot, tt (4 runs) | 871 | 283 |
+| supply | tt (1 run) | 51 | 51 |
+| testmode | ff_hot, ss_cold, ss_hot, tt (4 runs) | 3416 | 1055 |
 
 ## Repository
 

@@ -4,8 +4,8 @@ Design review
 We reviewed the first version of "AMILOG column architecture" by reading and hand analysis,
 before any circuit existed (cases R1 to R10). A second reading of that document added cases S1
 to S5. Cases C1 to C3 are changes that the schematic runs forced on it. Every figure below comes
-from the schematic, from ``signoff run signoff/amilog.toml`` of 2026-12-23 (the run that CI
-makes), at the corner named. Severity is high where a binding row fails at some corner, and
+from the schematic, from ``signoff run signoff/amilog.toml`` of 2026-12-23 as CI ran it on a clean clone
+(commit 17be20a), at the corner named. Severity is high where a binding row fails at some corner, and
 medium where a row or a required function is at risk. The status says whether the row that
 covers the case is met in that run, or stands on signoff/pending.
 

@@ -179,7 +179,6 @@ module amilog_seq (
 
   always_comb begin
     rst_px_next = 1'b0;
-    rs_next     = 1'b0;
     shs_next    = 1'b0;
     shr_next    = 1'b0;
     xs_next     = 1'b0;
@@ -201,19 +200,13 @@ module amilog_seq (
       end
       // The amplifier stays in auto-zero through the frame, so its input is never left floating
       // for a whole integration; after a transfer it waits one cycle before closing again.
-      // RS stays on through the frame, so the column line is always driven by the pixel and
-      // its edges fall in reset, where PH is held (a line left at ground stalled the simulator).
       RESET: begin
-        rs_next     = 1'b1;
         rst_px_next = 1'b1;
         az_next     = (phase != TRANSFER);
       end
-      INTEGRATE: begin
-        rs_next = 1'b1;
+      INTEGRATE:
         az_next = 1'b1;
-      end
       SAMPLE_SIGNAL: begin
-        rs_next  = 1'b1;
         shs_next = (count_next != '0);
         xs_next  = (count_next >= 16'd2);
         az_next  = 1'b1;
@@ -222,24 +215,20 @@ module amilog_seq (
       // pixel falls to its log level within a microsecond and the difference would vanish. The
       // pixel then stays in reset until the next integration starts.
       RESET_AGAIN: begin
-        rs_next     = 1'b1;
         rst_px_next = 1'b1;
         az_next     = 1'b1;
       end
       SAMPLE_RESET: begin
-        rs_next     = 1'b1;
         rst_px_next = 1'b1;
         shr_next    = 1'b1;
         xs_next     = (count_next != '0);
         az_next     = 1'b1;
       end
       AUTOZERO: begin
-        rs_next     = 1'b1;
         rst_px_next = 1'b1;
         az_next     = (count_next != '0);
       end
       TRANSFER: begin
-        rs_next     = 1'b1;
         rst_px_next = 1'b1;
         xfer_next   = 1'b1;
         done_next   = (count_next == '0);
@@ -248,7 +237,10 @@ module amilog_seq (
         rst_px_next = 1'b1;
     endcase
 
-    test_next = test_mode_next && (phase_next != IDLE) && (phase_next != FINISHED);
+    // RS stays on through the frame, so the column line is always driven by the pixel and
+    // its edges fall in reset, where PH is held (a line left at ground stalled the simulator).
+    rs_next   = (phase_next != IDLE) && (phase_next != FINISHED);
+    test_next = test_mode_next && rs_next;
   end
 
   // STATE REGISTERS

@@ -19,16 +19,16 @@ AMILOG whole column with its sequencer at the typical corner, V_LOG 2.4, 2.7 and
 .include replay.inc
 
 * PHOTOCURRENT AND V_LOG
-* a first frame lets the references settle; then at each V_LOG eight frames:
-* dark, then 1 pA to 1 uA a decade a frame; steps fall two cycles into a frame's reset
+* benches/cosim.py runs pass 2 once at each V_LOG, 2.4, 2.7 and 3.0 V, in parallel
+* a first frame lets the references settle, then dark, then 1 pA to 1 uA a decade a frame;
+* steps fall two cycles into a frame's reset
+.param vlog_run=3.0
 BIPH PH 0 I = time < {tstep + tframe} ? 0 :
-+ pwl(floor((time - {tstep})/{tframe}) - 1 - 8*floor((floor((time - {tstep})/{tframe}) - 1)/8),
-+ 0, 0, 1, 1p, 2, 10p, 3, 100p, 4, 1n, 5, 10n, 6, 100n, 7, 1u)
-VLOGS VLOGS 0 PWL(0 2.4 {tstep + 9*tframe} 2.4 {tstep + 9*tframe + 100n} 2.7
-+ {tstep + 17*tframe} 2.7 {tstep + 17*tframe + 100n} 3.0)
++ pwl(floor((time - {tstep})/{tframe}) - 1, 0, 0, 1, 1p, 2, 10p, 3, 100p, 4, 1n, 5, 10n, 6, 100n, 7, 1u)
+VLOGS VLOGS 0 {vlog_run}
 .endif
 
-.tran 1u {tfirst + 25*tframe + 2*tclk}
+.tran 1u {tfirst + 9*tframe + 2*tclk}
 
 .control
 set num_threads=1

@@ -8,11 +8,16 @@ same route from those waveforms into the column. A coupled run stalled at switch
 because d_cosim can't abandon a time step that ngspice later rejects (notes/004). Other decks
 run in one pass.
 
+A deck with a line `.param vlog_run=...` is run once for each V_LOG of its entry in PARTS, in
+parallel, each in its own folder (vlog_2v4 and so on). The frames at one V_LOG do not depend on
+those at another, and one long run would set the time of the whole CI.
+
 A run that stops with "timestep too small" is run again with a slightly different relative
 tolerance, at most twice, and every attempt keeps its deck and log (notes/011).
 
 Usage: python3 benches/cosim.py BENCH, as a signoff command bench.
 """
+import concurrent.futures
 import os
 import re
 import shutil
@@ -31,6 +36,7 @@ FAILURES = re.compile(r"^(Error|ERROR)|Timestep too small|time reversal|simulati
 STALL = re.compile(r"Timestep too small")
 RETRY_RELTOL = ["8e-5", "1.25e-4"]  # after the header's 1e-4
 STEP = 1e-3  # V, a driver sample that moves less than this from the straight line is dropped
+PARTS = {"knee": ["2.4", "3.0"], "column_typ": ["2.4", "2.7", "3.0"]}
 
 
 def select_pass(body, stage):
@@ -57,7 +63,11 @@ def select_pass(body, stage):
     return "\n".join(kept)
 
 
-def deck(bench, folder, stage, name, option=""):
+def part_folder(folder, vlog):
+    return os.path.join(folder, "vlog_" + vlog.replace(".", "v"))
+
+
+def deck(bench, folder, stage, name, option="", vlog=None):
     """The bench deck for one pass, with the corner's header and cells in front."""
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
@@ -66,18 +76,22 @@ def deck(bench, folder, stage, name, option=""):
     body = body.replace("$ROOT", ROOT)
     body = re.sub(r"^\.param pass=2$", f".param pass={stage}", body, count=1, flags=re.MULTILINE)
     body = select_pass(body, stage)
+    if vlog is not None:
+        body, count = re.subn(r"^\.param vlog_run=.*$", f".param vlog_run={vlog}", body, flags=re.MULTILINE)
+        if count != 1:
+            sys.exit(f"{bench}.sp needs exactly one .param vlog_run line")
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(f"{title}\n{header}\n{option}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
     return path
 
 
-def simulate(bench, folder, stage, name):
+def simulate(bench, folder, stage, name, vlog=None):
     """Run one pass; a stalled run is retried with another relative tolerance."""
     options = [""] + [f".option reltol={value}" for value in RETRY_RELTOL]
     for attempt, option in enumerate(options):
         label = name if attempt == 0 else f"{name}_retry{attempt}"
-        path = deck(bench, folder, stage, label, option)
+        path = deck(bench, folder, stage, label, option, vlog)
         log = path[:-3] + ".log"
         environment = dict(os.environ, PDK="ihp-sg13g2")
         with open(log, "w") as handle:
@@ -123,6 +137,28 @@ def replay(folder):
         handle.write("\n".join(lines) + "\n")
 
 
+def run_parts(bench, folder, name):
+    """Pass 2 once for each V_LOG of the bench, in parallel, each in its own folder."""
+    jobs = []
+    for vlog in PARTS[bench]:
+        part = part_folder(folder, vlog)
+        os.makedirs(part, exist_ok=True)
+        for shared in (".spiceinit", "replay.inc"):
+            if os.path.exists(os.path.join(folder, shared)):
+                shutil.copy(os.path.join(folder, shared), part)
+        jobs.append((vlog, part))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {pool.submit(simulate, bench, part, 2, name, vlog): vlog for vlog, part in jobs}
+        failed = []
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                future.result()
+            except SystemExit as error:
+                failed.append(f"V_LOG {futures[future]}: {error}")
+    if failed:
+        sys.exit("; ".join(sorted(failed)))
+
+
 def main():
     bench = sys.argv[1]
     folder = os.environ["SIGNOFF_DIR"]
@@ -136,9 +172,11 @@ def main():
     if two_pass:
         simulate(bench, folder, 1, "pass1")
         replay(folder)
-        simulate(bench, folder, 2, "pass2")
+    name = "pass2" if two_pass else "run"
+    if bench in PARTS:
+        run_parts(bench, folder, name)
     else:
-        simulate(bench, folder, 2, "run")
+        simulate(bench, folder, 2, name)
 
     post = {"column": ["benches/column.py", "column"], "column_typ": ["benches/column.py", "column_typ"],
             "testmode": ["benches/testmode.py"], "slope": ["benches/slope.py"],

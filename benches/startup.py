@@ -6,14 +6,24 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import raw  # noqa: E402
 
-SHIFTERS = ["az", "xfer", "shs", "shr", "xs", "g", "win"]
-SHIFTER_OUT = {"az": "azh", "xfer": "xfh", "shs": "shsh", "shr": "shrh", "xs": "xsh", "g": "gh", "win": "winh"}
-TOLERANCE = 0.1  # share of VDD
-CURRENT_SHARE = 0.9
+# level shifter, its input at reset (True for high), its two outputs
+SHIFTERS = [("rst", True, "rsth", "rstb"), ("rs", False, "rsh", "rshb"), ("test", False, "testh", "testhb"),
+            ("shs", True, "shsh", "shshb"), ("shr", True, "shrh", "shrhb"), ("xs", True, "xsh", "xshb"),
+            ("az", True, "azh", "azhb"), ("xfer", False, "xfh", "xfhb"), ("win", False, "winh", "winhb"),
+            ("g0", True, "g0h", "g0hb"), ("g1", True, "g1h", "g1hb"), ("g2", True, "g2h", "g2hb"),
+            ("g3", True, "g3h", "g3hb")]
+LEVEL_TOLERANCE = 0.1  # share of VDD
+OFFSET_LIMIT = 0.02  # V, output against V_CM in auto-zero
+RESET_LIMIT = 0.05  # V, photodiode node against VRST
+GAIN4_SWING = 1.6  # V above V_CM at gain 4, full scale
+OUTPUT_LOW, OUTPUT_HEADROOM = 0.3, 0.4  # V, output range
+# Column supply current at rest: the gain stage with its bias and the references, the column
+# sink off because no row is selected. The band is a 30% spread around the design value.
+CURRENT_RANGE_UA = (300.0, 700.0)
 
 
 def settled_after(time, good):
-    """Time from which good holds to the end of the run; fails if it never holds at the end."""
+    """Time from which good holds to the end of the run, or None if it does not hold at the end."""
     if not good[-1]:
         return None
     bad = np.flatnonzero(~good)
@@ -23,32 +33,47 @@ def settled_after(time, good):
 plot = raw.select(raw.read(os.path.join(os.environ["SIGNOFF_DIR"], "startup.raw")), "Transient")
 time = plot["time"]
 vdd = plot["v(vdd)"]
-vdd_d = plot["v(vdd_d)"]
+final_vdd = vdd[-1]
+failures = []
+times = {}
 
-# AMPLIFIER
-current = plot["i(vamm)"]  # flows from VDD through VAMM into the gain stage
-final = current[-1]
-if final <= 0:
-    sys.exit("the gain stage draws no current at the end of the run")
-t_amplifier = settled_after(time, current >= CURRENT_SHARE * final)
+# SUPPLY CURRENT
+current = -plot["i(vdd)"] * 1e6
+low, high = CURRENT_RANGE_UA
+times["current"] = settled_after(time, (current > low) & (current < high))
+print(f"i_column_ua = {current[-1]:.1f}")
+
+# V_CM, OUTPUT AND PIXEL
+# V_CM must leave the whole gain-4 swing inside the output range at this supply
+vcm = plot["v(xcol.vcm)"]
+vcm_high = vdd - OUTPUT_HEADROOM - GAIN4_SWING
+times["vcm"] = settled_after(time, (vcm > OUTPUT_LOW) & (vcm < vcm_high) & (vdd > 0.98 * final_vdd))
+print(f"vcm_v = {vcm[-1]:.4f}")
+print(f"vcm_high_v = {vcm_high[-1]:.4f}")
+
+vout = plot["v(vout)"]
+offset = vout - vcm
+times["vout"] = settled_after(time, np.abs(offset) < OFFSET_LIMIT)
+print(f"vout_offset_mv = {offset[-1] * 1e3:.2f}")
+
+ph = plot["v(ph)"] - plot["v(vrst)"]
+times["reset"] = settled_after(time, np.abs(ph) < RESET_LIMIT)
+print(f"ph_reset_error_mv = {ph[-1] * 1e3:.2f}")
 
 # LEVEL SHIFTERS
-# each output must sit within 10% of VDD of what its input asks, and OUTB at the other rail
-times = [t_amplifier]
-for name in SHIFTERS:
-    wanted = plot[f"v({name})"] > 0.5 * vdd_d
-    out = plot[f"v({SHIFTER_OUT[name]})"]
-    outb = plot[f"v({SHIFTER_OUT[name]}b)"]
-    good = (np.abs(out - np.where(wanted, vdd, 0)) < TOLERANCE * vdd) & \
-           (np.abs(outb - np.where(wanted, 0, vdd)) < TOLERANCE * vdd)
-    settled = settled_after(time, good)
-    if settled is None:
-        sys.exit(f"level shifter {name} does not follow its input at the end of the run")
-    times.append(settled)
-    print(f"t_ls_{name}_us = {settled * 1e6:.2f}")
+for name, high_at_reset, out, outb in SHIFTERS:
+    want = np.where(plot["v(on)"] > 0.5 * plot["v(vdd_d)"], vdd, 0) if high_at_reset else np.zeros_like(vdd)
+    level = plot[f"v(xcol.{out})"]
+    level_b = plot[f"v(xcol.{outb})"]
+    good = (np.abs(level - want) < LEVEL_TOLERANCE * vdd) & (np.abs(level_b - (vdd - want)) < LEVEL_TOLERANCE * vdd)
+    times[f"ls_{name}"] = settled_after(time, good & (vdd > 0.98 * final_vdd))
 
-if t_amplifier is None:
-    sys.exit("the gain stage does not reach 90% of its final current")
-print(f"i_gain_stage_ua = {final * 1e6:.1f}")
-print(f"t_amplifier_us = {t_amplifier * 1e6:.2f}")
-print(f"t_ready_us = {max(times) * 1e6:.2f}")
+for name, settled in times.items():
+    if settled is None:
+        failures.append(name)
+    else:
+        print(f"t_{name}_us = {settled * 1e6:.2f}")
+
+if failures:
+    sys.exit("not in the expected state at the end of the run: " + ", ".join(failures))
+print(f"t_ready_us = {max(times.values()) * 1e6:.2f}")

@@ -1,5 +1,7 @@
-AMILOG start-up after a 10 us supply ramp: amplifier current and level-shifter outputs
-.include $ROOT/spice/bias.spice
+AMILOG start-up of the whole column after a 10 us supply ramp, logic inputs at the sequencer's reset state
+.include $ROOT/spice/column.spice
+.include $ROOT/benches/include/photodiode.inc
+.option abstol=1e-14
 
 * SUPPLIES
 * both supplies ramp from 0 over 10 us; the bench's 10 uA bias source is on from the start
@@ -9,38 +11,28 @@ VRST VRST 0 PWL(0 0 10u 2.8)
 VLOG VLOG 0 PWL(0 0 10u 3.0)
 IBIAS VDD IBIAS 10u
 RBIAS VDD IBIAS 100meg
-VAMM VDD VDDA 0  ; gain stage supply, for its current
 
 * LOGIC INPUTS
-* auto-zero closed, gain 1, everything else open; inputs ramp with VDD_D
-VAZ AZ 0 PWL(0 0 10u {vdd_d})
-VXFER XFER 0 0
-VSHS SHS 0 0
-VSHR SHR 0 0
-VXS XS 0 PWL(0 0 10u {vdd_d})
-VG G 0 PWL(0 0 10u {vdd_d})
-VWIN WIN 0 0
+* the sequencer's outputs under reset, ramping with VDD_D: pixel reset on, row select and test off,
+* the sampling switches and auto-zero closed, gain 1, window off
+VON ON 0 PWL(0 0 10u {vdd_d})
+VOFF OFF 0 0
 
-* BLOCKS
-XBIAS IBIAS NB IBO IBR IBT VTB VDD 0 bias
-XREF IBR VCM VW VRW WINH WINHB VRST VLOG VDD 0 refgen
-XCDS COL X VCM VW VRW SHSH SHSHB SHRH SHRHB XSH XSHB XFH XFHB VDD 0 cds
-XGAIN X VCM VOUT AZH AZHB XFH XFHB GH GH GH GH GHB GHB GHB GHB IBO VDDA 0 gainstage
-XLAZ AZ AZH AZHB VDD VDD_D 0 ls
-XLXF XFER XFH XFHB VDD VDD_D 0 ls
-XLSHS SHS SHSH SHSHB VDD VDD_D 0 ls
-XLSHR SHR SHRH SHRHB VDD VDD_D 0 ls
-XLXS XS XSH XSHB VDD VDD_D 0 ls
-XLG G GH GHB VDD VDD_D 0 ls
-XLWIN WIN WINH WINHB VDD VDD_D 0 ls
-VCOL COL 0 1.5
+* COLUMN
+XCOL PH VOUT ITEST IBIAS VRST VLOG ON OFF OFF ON ON ON ON OFF ON ON ON ON OFF VDD VDD_D 0 column
+XPD PH 0 photodiode
+CPAD ITEST 0 15p
 CADC VOUT 0 2p
 
 .tran 10n 60u
 
 .control
 set num_threads=1
-save i(vamm) v(vdd) v(vdd_d) v(az) v(xfer) v(shs) v(shr) v(xs) v(g) v(win) v(azh) v(xfh) v(shsh) v(shrh) v(xsh) v(gh) v(winh) v(azhb) v(xfhb) v(shshb) v(shrhb) v(xshb) v(ghb) v(winhb)
+save i(vdd) v(vdd) v(vdd_d) v(on) v(vout) v(ph) v(vrst) v(itest) v(xcol.vcm) v(xcol.x) v(xcol.col) v(xcol.tline) v(xcol.vtb)
++ v(xcol.rsth) v(xcol.rstb) v(xcol.testh) v(xcol.testhb) v(xcol.shsh) v(xcol.shshb) v(xcol.shrh) v(xcol.shrhb)
++ v(xcol.xsh) v(xcol.xshb) v(xcol.azh) v(xcol.azhb) v(xcol.xfh) v(xcol.xfhb) v(xcol.winh) v(xcol.winhb)
++ v(xcol.g0h) v(xcol.g0hb) v(xcol.g1h) v(xcol.g1hb) v(xcol.g2h) v(xcol.g2hb) v(xcol.g3h) v(xcol.g3hb)
++ v(xcol.rsh) v(xcol.rshb)
 run
 write startup.raw
 .endc

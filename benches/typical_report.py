@@ -18,19 +18,21 @@ CURRENTS = 1e-12 * 10.0 ** np.arange(7)  # 1 pA to 1 uA, after the dark frame
 FRAMES = 1 + len(CURRENTS)
 
 out = sys.argv[1]
-runs = glob.glob(os.path.join(out, "spec", "column_typ", "tt", "column_typ.raw"))
-if len(runs) != 1:
-    sys.exit(f"no single column_typ run under {out}")
-folder = os.path.dirname(runs[0])
-plot = raw.select(raw.read(runs[0]), "Transient")
-outputs = frame_outputs(plot["time"], plot["v(done)"], plot["v(vout)"], 0.6, 1 + FRAMES * len(VLOGS), before=20e-9)
+folder = os.path.join(out, "spec", "column_typ", "tt")
+outputs = []
+for vlog in VLOGS:
+    path = os.path.join(folder, "vlog_" + f"{vlog:.1f}".replace(".", "v"), "column_typ.raw")
+    if not os.path.exists(path):
+        sys.exit(f"no column_typ run at V_LOG {vlog:.1f} V under {out}")
+    plot = raw.select(raw.read(path), "Transient")
+    outputs.append(frame_outputs(plot["time"], plot["v(done)"], plot["v(vout)"], 0.6, 1 + FRAMES, before=20e-9)[1:])
 with open(os.path.join(folder, "command.log")) as handle:
     figures = [line.strip() for line in handle if " = " in line]
 
 # PLOT
 figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
 for index, vlog in enumerate(VLOGS):
-    frames = outputs[1 + index * FRAMES:1 + (index + 1) * FRAMES]
+    frames = outputs[index]
     axes.semilogx(CURRENTS, frames[1:], "o-", label=f"V_LOG {vlog:.1f} V")
     axes.axhline(frames[0], color=axes.lines[-1].get_color(), linestyle=":", linewidth=0.8)
 axes.set_xlabel("photocurrent (A)")
@@ -55,7 +57,7 @@ with open(name, "w") as handle:
     handle.write("|---|" + "---|" * len(VLOGS) + "\n")
     rows = [("dark", 0)] + [(f"{c:.0e} A", i + 1) for i, c in enumerate(CURRENTS)]
     for label, offset in rows:
-        cells = [f"{outputs[1 + k * FRAMES + offset]:.4f} V" for k in range(len(VLOGS))]
+        cells = [f"{outputs[k][offset]:.4f} V" for k in range(len(VLOGS))]
         handle.write(f"| {label} | " + " | ".join(cells) + " |\n")
     handle.write("\nFigures printed by the bench:\n\n")
     for line in figures:

@@ -8,7 +8,7 @@ XMLB PH PH XL XL sg13_hv_pmos w=2u l=2u ng=1  ; equal to MLA so the two share th
 
 * readout
 XMSF VDD PH SF VSS sg13_hv_nmos w=2u l=0.6u ng=1  ; follower, area for 1/f noise, moderate inversion at 3 uA
-XMRS SF RS COL VSS sg13_hv_nmos w=8u l=0.45u ng=2  ; row select, 5 mV drop at 3 uA with PH at 2.9 V at ss_cold (37 mV at 1 um)
+XMRS SF RS COL VSS sg13_hv_nmos w=8u l=0.45u ng=1  ; row select, 6 mV drop at 3 uA with PH at 2.9 V at ss_cold (37 mV at 1 um)
 
 * test switch, common gate onto the test line
 XMTST PH TSTG TLINE VSS sg13_hv_nmos w=1u l=1u ng=1  ; long L keeps leakage off PH when TSTG is low

@@ -9,7 +9,7 @@ the readout was compressed, and knee_ratio came out high at the ss corners.
 Cause: the row select's source sits near 1.8 V, so its body effect leaves little overdrive with the
 gate at a 3.0 V supply, and a 1 um device needs all of it at 3 uA.
 
-Fix: the row select is 8 um in two fingers. The drop at 2.9 V was swept with the same deck for 1, 4, 8
+Fix: the row select is 8 um, one finger. The drop at 2.9 V was swept with the same deck for 1, 4, 8
 and 16 um:
 
 | width | drop at ss_cold | drop at ss_hot | drop at tt | gain at 2.9 V, ss_cold |
@@ -21,4 +21,8 @@ and 16 um:
 
 The bench readout prints the drop at 2.9 V and the gain at 2.85 V on the pixel subcircuit, with the
 project row row_select_drop (at most 10 mV). `signoff sim signoff/amilog.toml readout --corner ss_cold`
-gives 5.3 mV and a gain of 0.829 at 2.85 V (schematic).
+gives 6.4 mV and a gain of 0.824 at 2.85 V (schematic).
+
+Drawn in two fingers (8 um, ng=2), the same width stalled the knee run at tt with "timestep too
+small" on node vrst at the 2.4 V run's third signal sample, at reltol 1e-4 and 8e-5 alike. One finger
+and 6 um in two fingers both ran through that point, so the row select is one finger.

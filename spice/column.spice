@@ -39,6 +39,7 @@ Cw_TLINE TLINE VSS 0.15p  ; test line, 16 rows
 XSRC COL NB VSS colsrc
 XCDS COL X VCM VW VRW SHSH SHSHB SHRH SHRHB XSH XSHB XFH XFHB VDD VSS cds
 XGAIN X VCM VOUT AZH AZHB XFH XFHB G0H G1H G2H G3H G0HB G1HB G2HB G3HB IBO VDD VSS gainstage
+Cw_VOUT VOUT VSS 100f  ; output route from the drawn core to the column edge
 
 * REFERENCES AND TEST INPUT
 XBIAS IBIAS NB IBO IBR IBT VTB VDD VSS bias

@@ -63,8 +63,4 @@ XMO3P  VOUT    G3B     bottom3 VDD sg13_hv_pmos w=4u l=0.4u ng=1
 XMHT3  top3    G3B     VCM     VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMHB3  bottom3 G3B     VCM     VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* WIRE LOADS
-Cw_X    X    VSS 30f                                                 $ summing node inside the core, to the cds switches
-Cw_VOUT VOUT VSS 100f                                                $ output route to the column edge
-
 .ends gainstage

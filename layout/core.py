@@ -17,8 +17,10 @@ OTA = {
     "XMB4": ("p", "pbot", "cascode_p", "VDD", "VDD", 1.5, 2, 1),
     "XMB5": ("n", "cascode_p", "IB", "VSS", "VSS", 1.1, 1, 1),
     "XMB6": ("n", "cascode_n", "cascode_n", "nbot", "VSS", 3, 0.45, 1),
-    "XMB7": ("n", "nbot", "cascode_n", "VSS", "VSS", 1.5, 4, 1),
+    "XMB7": ("n", "nbot", "cascode_n", "VSS", "VSS", 1.5, 5, 1),
     "XMB8": ("p", "cascode_n", "bias_p", "VDD", "VDD", 3.5, 1, 1),
+    "XMB9": ("p", "sink_n", "bias_p", "VDD", "VDD", 3.5, 1, 1),
+    "XMBS": ("n", "sink_n", "sink_n", "VSS", "VSS", 0.7, 2, 1),
     "XMQP1": ("p", "class_p1", "class_p1", "VDD", "VDD", 5, 0.4, 1),
     "XMQP2": ("p", "class_p", "class_p", "class_p1", "VDD", 4, 0.4, 1),
     "XMQP3": ("n", "class_p", "IB", "VSS", "VSS", 1.1, 1, 1),
@@ -28,14 +30,14 @@ OTA = {
     "XMT": ("p", "tail", "bias_p", "VDD", "VDD", 77, 1, 22),
     "XM1": ("p", "fold_l", "INN", "tail", "tail", 160, 0.4, 16),
     "XM2": ("p", "fold_r", "INP", "tail", "tail", 160, 0.4, 16),
-    "XM3": ("n", "fold_l", "IB", "VSS", "VSS", 24.2, 1, 22),
-    "XM4": ("n", "fold_r", "IB", "VSS", "VSS", 24.2, 1, 22),
+    "XM3": ("n", "fold_l", "sink_n", "VSS", "VSS", 15.4, 2, 4),
+    "XM4": ("n", "fold_r", "sink_n", "VSS", "VSS", 15.4, 2, 4),
     "XM5": ("n", "mirror", "cascode_n", "fold_l", "VSS", 24, 0.45, 4),
     "XM6": ("n", "gate_n", "cascode_n", "fold_r", "VSS", 24, 0.45, 4),
-    "XM7": ("p", "top_l", "mirror", "VDD", "VDD", 24, 0.5, 4),
-    "XM8": ("p", "top_r", "mirror", "VDD", "VDD", 24, 0.5, 4),
-    "XM9": ("p", "mirror", "cascode_p", "top_l", "VDD", 56, 0.4, 8),
-    "XM10": ("p", "gate_p", "cascode_p", "top_r", "VDD", 56, 0.4, 8),
+    "XM7": ("p", "top_l", "mirror", "VDD", "VDD", 6, 0.5, 2),
+    "XM8": ("p", "top_r", "mirror", "VDD", "VDD", 6, 0.5, 2),
+    "XM9": ("p", "mirror", "cascode_p", "top_l", "VDD", 28, 0.4, 4),
+    "XM10": ("p", "gate_p", "cascode_p", "top_r", "VDD", 28, 0.4, 4),
     "XMABP": ("p", "gate_p", "class_p", "gate_n", "VDD", 16, 0.4, 2),
     "XMABN": ("n", "gate_p", "class_n", "gate_n", "VSS", 4, 0.45, 1),
     "XMPO": ("p", "OUT", "gate_p", "VDD", "VDD", 96, 0.4, 24),
@@ -63,9 +65,11 @@ for k in range(4):
         f"XMHB{k}": ("n", f"bottom{k}", f"G{k}B", "VCM", "VSS", 1, 0.45, 1),
     })
 
-# capacitors: (top, bottom, side um)
-CAPS = {"XCBN": ("cascode_n", "VSS", 25.8), "XCBP": ("VDD", "cascode_p", 25.8),
-        "XCMP": ("top_r", "miller_p", 21.6), "XCMN": ("fold_r", "miller_n", 21.6)}
+# capacitors in rows from the bottom up: (top, bottom, side um)
+CAPS = [{"XCBN": ("cascode_n", "VSS", 25.8), "XCBP": ("VDD", "cascode_p", 25.8), "XCBS": ("sink_n", "VSS", 25.8),
+         "XCBI": ("IB", "VSS", 25.8), "XCBB": ("VDD", "bias_p", 25.8)},
+        {"XCQN": ("class_n", "VSS", 25.8), "XCQP": ("VDD", "class_p", 25.8),
+         "XCMP": ("top_r", "miller_p", 23.8), "XCMN": ("fold_r", "miller_n", 23.8)}]
 UNIT = 7.45
 
 # PLACEMENT
@@ -75,9 +79,9 @@ SWITCHES_N = ["XMNO", "XMAZ", "XMAZD", "XMXFN"] + [f"{d}{k}{s}" for k in range(4
                                                   [("XMX", "N"), ("XMHT", ""), ("XMO", "N"), ("XMHB", "")]]
 SWITCHES_P = ["XMPO", "XMXFP"] + [f"{d}{k}P" for k in range(4) for d in ("XMX", "XMO")]
 ROWS = [
-    ("n", "VSS", ["XMB0", "XMB1", "XMB5", "XMQP3", "XM3", "XM4"]),
+    ("n", "VSS", ["XMB0", "XMB1", "XMB5", "XMQP3", "XMBS", "XM3", "XM4"]),
     ("n", "VSS", ["XMB6", "XMB7", "XMQN1", "XMQN2", "XM5", "XM6", "XMABN", "XRZPN", "XRZNN"]),
-    ("p", "VDD", ["XMB2", "XMB8", "XMQN3", "XMT", "XMB3", "XMB4", "XMQP1", "XMQP2"]),
+    ("p", "VDD", ["XMB2", "XMB8", "XMB9", "XMQN3", "XMT", "XMB3", "XMB4", "XMQP1", "XMQP2"]),
     ("p", "VDD", ["XM7", "XM8", "XM9", "XM10", "XMABP", "XRZPP", "XRZNP"]),
     ("p", "tail", PAIR),
     ("n", "VSS", SWITCHES_N),
@@ -102,6 +106,14 @@ PITCH = 0.5  # routing tracks and trunks
 GRID = 0.005
 
 
+def feedback_side(net):
+    """Tracks and trunks are ordered by the side of the feedback capacitors that a net is on, so the nets of
+    the summing node never run beside those of the output: a coupling between them adds to C_F."""
+    if net == "X" or net.startswith("top"):
+        return 0
+    return 2 if net == "VOUT" or net.startswith("bottom") else 1
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
@@ -122,6 +134,19 @@ def pcells(spec_path, gds_path):
         static.name = name
         layout.delete_cell(variant.cell_index())
     layout.write(gds_path)
+
+
+def picture(gds_path, png_path):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds_path, True)
+    view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png_path, 800, 1200)
 
 
 def kit_cell(kind, w, l, ng=1):
@@ -239,7 +264,7 @@ class Drawing:
     # ROUTING CHANNEL
     def channel(self, terminals, first, step):
         """Tracks on Metal2 from first, one a net, spaced by step; each terminal rises or falls to its own."""
-        nets = list(dict.fromkeys(net for net, *_ in terminals))
+        nets = sorted(dict.fromkeys(net for net, *_ in terminals), key=feedback_side)
         level = {net: snap(first + step * i) for i, net in enumerate(nets)}
         for net, x, y, layer in terminals:
             yt = level[net]
@@ -276,7 +301,7 @@ class Drawing:
 # FLOORPLAN
 def blocks():
     """The nets of each block, from the bottom up."""
-    found = [{net for top, bottom, _ in CAPS.values() for net in (top, bottom)}]
+    found = [{net for top, bottom, _ in caps.values() for net in (top, bottom)} for caps in CAPS]
     for _, bulk, names in ROWS:
         found.append({bulk, *(net for entry in names for net in pieces(entry.split("/")[0])[1:4])})
     found.append({"VSS", *(f"{plate}{k}" for k in range(4) for plate in ("top", "bottom"))})
@@ -289,7 +314,7 @@ def main():
     BUILD.mkdir(parents=True, exist_ok=True)
     devices = [pieces(entry.split("/")[0]) for _, _, names in ROWS for entry in names]
     spec = [kit_cell(kind, w, l, ng) for kind, *_, w, l, ng in devices]
-    spec += [kit_cell("cmim", side, side) for side in {UNIT, *(side for *_, side in CAPS.values())}]
+    spec += [kit_cell("cmim", side, side) for side in {UNIT, *(side for caps in CAPS for *_, side in caps.values())}]
     (BUILD / "kit_cells.json").write_text(json.dumps(list({name: [name, pcell, params] for name, pcell, params in spec}.values())))
     env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
     subprocess.run([os.environ.get("PYTHON_EXE", "python3"), __file__, "pcells", str(BUILD / "kit_cells.json"),
@@ -297,15 +322,17 @@ def main():
     draw = Drawing(gdstk, {cell.name: cell for cell in gdstk.read_gds(BUILD / "kit_cells.gds").cells})
 
     nets = blocks()
-    order = sorted({net for block in nets for net in block if sum(net in other for other in nets) > 1})
+    order = sorted({net for block in nets for net in block if sum(net in other for other in nets) > 1}, key=lambda net: (feedback_side(net), net))
     x0 = snap(0.3 + PITCH * len(order) + 1.0)
 
     # AMPLIFIER CAPACITORS
-    x, y, terminals = x0 + 0.6, 0, []
-    for top, bottom, side in CAPS.values():
-        terminals += draw.cap(x, y, side, top, bottom, (x + 0.2, x + side + 0.9), (side - 3.0, side - 1.2))
-        x += side + 3.5
-    y = draw.channel(terminals, y + max(side for *_, side in CAPS.values()) + 1.5, PITCH) + 2.2
+    y = 0
+    for caps in CAPS:
+        x, terminals = x0 + 0.6, []
+        for top, bottom, side in caps.values():
+            terminals += draw.cap(x, y, side, top, bottom, (x + 0.2, x + side + 0.9), (side - 3.2, side - 2.0))
+            x += side + 3.5
+        y = draw.channel(terminals, y + max(side for *_, side in caps.values()) + 1.5, PITCH) + 2.2
 
     # DEVICE ROWS
     for kind, bulk, names in ROWS:
@@ -341,5 +368,7 @@ def main():
 if __name__ == "__main__":
     if sys.argv[1:2] == ["pcells"]:
         pcells(*sys.argv[2:4])
+    elif sys.argv[1:2] == ["picture"]:
+        picture(*sys.argv[2:4])
     else:
         main()

@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/amilog.toml
 GAIN    ?= 4
 
-.PHONY: all setup rtl sizing typical testmode test
+.PHONY: all setup rtl sizing typical testmode test core
 
 all: rtl
 
@@ -35,6 +35,16 @@ typical: setup rtl
 # TESTER SEQUENCE
 testmode: setup rtl
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --at gain=$(GAIN) --out build/testmode
+
+# DRAWN CORE
+# gain stage layout and its sign-off, then the column's settling on the extracted core
+PYTHON_EXE ?= python3
+
+core: setup
+	$(PYTHON) layout/core.py
+	$(PYTHON_EXE) layout/core.py picture build/core/gainstage.gds doc/core_layout.png
+	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) sim $(CONFIG) settle --corner tt --out build/core/settle-tt
 
 # TESTS
 test: setup rtl

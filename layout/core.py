@@ -146,7 +146,8 @@ def picture(gds_path, png_path):
     view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png_path, 800, 1200)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    view.save_image(png_path, 800, int(800 * box.height() / box.width()))
 
 
 def kit_cell(kind, w, l, ng=1):

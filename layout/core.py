@@ -107,8 +107,8 @@ GRID = 0.005
 
 
 def feedback_side(net):
-    """Tracks and trunks are ordered by the side of the feedback capacitors that a net is on, so the nets of
-    the summing node never run beside those of the output: a coupling between them adds to C_F."""
+    """Tracks and trunks are ordered by the side of the feedback capacitors that a net is on, which keeps the
+    nets of the summing node apart from those of the output. A coupling between the two adds to C_F."""
     if net == "X" or net.startswith("top"):
         return 0
     return 2 if net == "VOUT" or net.startswith("bottom") else 1

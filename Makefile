@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/amilog.toml
 GAIN    ?= 4
 
-.PHONY: all setup rtl sizing typical testmode test core
+.PHONY: all setup rtl sizing typical testmode test core layout corners mismatch crossings
 
 all: rtl
 
@@ -28,25 +28,51 @@ sizing:
 
 # MAIN RUN
 # whole column at 27 C, V_LOG 2.4, 2.7 and 3.0 V, 1 ms, dark to saturation
-typical: setup rtl
+typical: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) column_typ --corner tt --out build/typical
 	$(PYTHON) benches/typical_report.py build/typical
 
 # TESTER SEQUENCE
-testmode: setup rtl
+testmode: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --at gain=$(GAIN) --out build/testmode
 
 # DRAWN CORE
 # gain stage layout and its sign-off, then the column's settling on the extracted core
 PYTHON_EXE ?= python3
 
-core: setup
+layout: build/core/gainstage.gds
+
+build/core/gainstage.gds: layout/core.py
 	$(PYTHON) layout/core.py
+
+core: setup layout
 	$(PYTHON_EXE) layout/core.py picture build/core/gainstage.gds doc/core_layout.png
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt --out build/core/settle-tt
 
+# CORNERS AND MISMATCH
+# the typical run over process, supply and temperature, and over mismatch samples; records in runs/
+CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_hot_3v0,ff_cold_3v6
+JOBS    ?= 8
+
+corners: setup rtl layout
+	$(SIGNOFF) sim runs/crossings/crossings.toml column_typ --corner $(CORNERS) -j $(JOBS) --out build/corners > build/corners.log 2>&1 || true
+	$(PYTHON) benches/sweep_report.py corners build/corners "signoff sim runs/crossings/crossings.toml column_typ --corner $(CORNERS)" build/corners.log
+
+mismatch: setup rtl layout
+	$(SIGNOFF) sim runs/mismatch/mismatch.toml column_typ gain --corner tt -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1 || true
+	$(PYTHON) benches/sweep_report.py mismatch build/mismatch "signoff sim runs/mismatch/mismatch.toml column_typ gain --corner tt" build/mismatch.log
+
+# each block's shortest bench at the crossings of the ranges
+crossings: setup rtl layout
+	mkdir -p runs/crossings
+	$(SIGNOFF) sim runs/crossings/crossings.toml readout loop settle loop_aux noise ls startup \
+	    --corner ff_hot_3v0,ff_cold_3v6,ss_cold_bcs,ff_hot_wcs -j $(JOBS) --out build/crossings \
+	    2>&1 | tee runs/crossings/$$(date +%Y%m%d-%H%M).log
+
 # TESTS
-test: setup rtl
+# every configuration in signoff/ is run, and a failed one fails the target after the others ran
+test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    $(SIGNOFF) run $$config || status=1; done; exit $$status

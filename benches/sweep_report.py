@@ -18,6 +18,7 @@ CURRENTS = 1e-12 * 10.0 ** np.arange(7)  # 1 pA to 1 uA, after the dark frame
 FRAMES = 1 + len(CURRENTS)
 
 kind, out, command = sys.argv[1], sys.argv[2], sys.argv[3]
+printed = open(sys.argv[4]).read() if len(sys.argv) > 4 else ""
 runs = sorted(glob.glob(os.path.join(out, "spec", "column_typ", "*")))
 if not runs:
     sys.exit(f"no column_typ runs under {out}")
@@ -74,5 +75,7 @@ with open(record, "w") as handle:
             handle.write(f"| {label} | " + " | ".join(f"{curve[offset]:.4f} V" for curve in curves) + " |\n")
         steps = [(curve[2 + k] - curve[1 + k]) * 1e3 for curve in curves for k in range(3)]
         handle.write(f"\nSmallest rise per decade from 1 pA to 1 nA: {min(steps):.1f} mV\n\n")
+    if printed:
+        handle.write("## Printed by the command\n\n```\n" + printed.strip() + "\n```\n")
 print(record)
 print(f"doc/{kind}.png")

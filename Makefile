@@ -56,10 +56,12 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_hot_3v0,ff_cold_3v6
 JOBS    ?= 8
 
 corners: setup rtl layout
+	@mkdir -p build
 	$(SIGNOFF) sim runs/crossings/crossings.toml column_typ --corner $(CORNERS) -j $(JOBS) --out build/corners > build/corners.log 2>&1 || true
 	$(PYTHON) benches/sweep_report.py corners build/corners "signoff sim runs/crossings/crossings.toml column_typ --corner $(CORNERS)" build/corners.log
 
 mismatch: setup rtl layout
+	@mkdir -p build
 	$(SIGNOFF) sim runs/mismatch/mismatch.toml column_typ gain --corner tt -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1 || true
 	$(PYTHON) benches/sweep_report.py mismatch build/mismatch "signoff sim runs/mismatch/mismatch.toml column_typ gain --corner tt" build/mismatch.log
 

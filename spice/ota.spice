@@ -10,9 +10,14 @@ XMB3   cascode_p cascode_p pbot   VDD  sg13_hv_pmos w=2u l=0.4u ng=1      $ 5 uA
 XMB4   pbot     cascode_p VDD     VDD  sg13_hv_pmos w=1.5u l=2u ng=1       $ triode, drops about 0.3 V as the headroom of M7 and M8
 XMB5   cascode_p IB       VSS     VSS  sg13_hv_nmos w=1.1u l=1u ng=1      $ 5 uA
 XMB6   cascode_n cascode_n nbot   VSS  sg13_hv_nmos w=3u l=0.45u ng=1     $ 5 uA, same current density as the nmos cascodes
-XMB7   nbot     cascode_n VSS     VSS  sg13_hv_nmos w=1.5u l=4u ng=1       $ triode, drops about 0.35 V as the headroom of the sinks
+XMB7   nbot     cascode_n VSS     VSS  sg13_hv_nmos w=1.5u l=5u ng=1       $ triode, drops about 0.47 V as the headroom of the sinks
 XMB8   cascode_n bias_p  VDD      VDD  sg13_hv_pmos w=3.5u l=1u ng=1      $ 5 uA
+XMB9   sink_n   bias_p   VDD      VDD  sg13_hv_pmos w=3.5u l=1u ng=1      $ 5 uA into the sink reference
+XMBS   sink_n   sink_n   VSS      VSS  sg13_hv_nmos w=0.7u l=2u ng=1      $ one 22nd of XM3, own diode so the sinks run at lower gm/ID than IB
+XCBS   sink_n   VSS      cap_cmim w=25.8u l=25.8u                          $ 1 pF, the sink gate carries the reference noise 22 times
 XCBN   cascode_n VSS     cap_cmim w=25.8u l=25.8u                          $ 1 pF, filters the bias noise that the cascodes pass to the output
+XCBI   IB       VSS      cap_cmim w=25.8u l=25.8u                          $ 1 pF, filters the noise of the bias block's mirror
+XCBB   VDD      bias_p   cap_cmim w=25.8u l=25.8u                          $ 1 pF, as XCBI
 XCBP   VDD      cascode_p cap_cmim w=25.8u l=25.8u                         $ 1 pF, as XCBN
 
 * CLASS-AB BIASES
@@ -22,6 +27,8 @@ XMQP3  class_p  IB       VSS      VSS  sg13_hv_nmos w=1.1u l=1u ng=1      $ 5 uA
 XMQN1  class_n1 class_n1 VSS      VSS  sg13_hv_nmos w=1.25u l=0.45u ng=1  $ replica of MNO
 XMQN2  class_n  class_n  class_n1 VSS  sg13_hv_nmos w=1u l=0.45u ng=1     $ replica of MABN at half its current density
 XMQN3  class_n  bias_p   VDD      VDD  sg13_hv_pmos w=3.5u l=1u ng=1      $ 5 uA
+XCQN   class_n  VSS      cap_cmim w=25.8u l=25.8u                          $ 1 pF, the class-AB gates pass their noise straight to the output devices
+XCQP   VDD      class_p  cap_cmim w=25.8u l=25.8u                          $ 1 pF, as XCQN
 
 * INPUT PAIR
 XMT    tail     bias_p   VDD      VDD  sg13_hv_pmos w=77u l=1u ng=22      $ 120 uA tail, long L for common-mode rejection
@@ -29,14 +36,14 @@ XM1    fold_l   INN      tail     tail sg13_hv_pmos w=160u l=0.4u ng=16   $ gm/I
 XM2    fold_r   INP      tail     tail sg13_hv_pmos w=160u l=0.4u ng=16   $ matched to XM1
 
 * FOLDED CASCODE
-XM3    fold_l   IB       VSS      VSS  sg13_hv_nmos w=24.2u l=1u ng=22    $ 105 uA sink, gm/ID 7, long L for output resistance
-XM4    fold_r   IB       VSS      VSS  sg13_hv_nmos w=24.2u l=1u ng=22     $ matched to XM3
+XM3    fold_l   sink_n   VSS      VSS  sg13_hv_nmos w=15.4u l=2u ng=4    $ 110 uA sink, gm/ID 3.7 halves its noise against the pair, 60 mV above VDSAT at ff_hot
+XM4    fold_r   sink_n   VSS      VSS  sg13_hv_nmos w=15.4u l=2u ng=4     $ matched to XM3
 XM5    mirror   cascode_n fold_l  VSS  sg13_hv_nmos w=24u l=0.45u ng=4    $ 40 uA, gm/ID 14 puts the folding pole near 350 MHz
 XM6    gate_n   cascode_n fold_r  VSS  sg13_hv_nmos w=24u l=0.45u ng=4    $ matched to XM5
-XM7    top_l    mirror   VDD      VDD  sg13_hv_pmos w=24u l=0.5u ng=4     $ 40 uA, gm/ID 8, short L keeps the mirror pole near 500 MHz
-XM8    top_r    mirror   VDD      VDD  sg13_hv_pmos w=24u l=0.5u ng=4      $ matched to XM7
-XM9    mirror   cascode_p top_l   VDD  sg13_hv_pmos w=56u l=0.4u ng=8     $ gm/ID 12, low-voltage cascode
-XM10   gate_p   cascode_p top_r   VDD  sg13_hv_pmos w=56u l=0.4u ng=8     $ matched to XM9
+XM7    top_l    mirror   VDD      VDD  sg13_hv_pmos w=6u l=0.5u ng=2     $ 45 uA, gm/ID 3.8 for noise, narrow so the mirror pole stays high
+XM8    top_r    mirror   VDD      VDD  sg13_hv_pmos w=6u l=0.5u ng=2      $ matched to XM7
+XM9    mirror   cascode_p top_l   VDD  sg13_hv_pmos w=28u l=0.4u ng=4     $ gm/ID 9, low-voltage cascode, half width for less mirror capacitance
+XM10   gate_p   cascode_p top_r   VDD  sg13_hv_pmos w=28u l=0.4u ng=4     $ matched to XM9
 
 * FLOATING CLASS-AB CONTROL
 XMABP  gate_p   class_p  gate_n   VDD  sg13_hv_pmos w=16u l=0.4u ng=2     $ 20 uA, closes the translinear loop of MPO
@@ -47,12 +54,12 @@ XMPO   OUT      gate_p   VDD      VDD  sg13_hv_pmos w=96u l=0.4u ng=24    $ abou
 XMNO   OUT      gate_n   VSS      VSS  sg13_hv_nmos w=24u l=0.45u ng=24   $ same current, gm/ID 10
 
 * MILLER COMPENSATION
-XCMP   top_r    miller_p cap_cmim w=21.6u l=21.6u                         $ 0.7 pF, half of gm1 over 100 MHz, fed back into the cascode source
+XCMP   top_r    miller_p cap_cmim w=23.8u l=23.8u                         $ 0.85 pF, about 90 MHz in auto-zero, the bandwidth that the noise and settling share
 * The nulling resistors are transmission gates: the kit's poly resistor model returned nan in long
 * column transients. They give 0.5 kOhm near V_CM and up to 1.5 kOhm at the top of the swing.
 XRZPN  miller_p VDD      OUT      VSS  sg13_hv_nmos w=3u l=0.45u ng=1     $ nulling resistor, adds phase in unity feedback
 XRZPP  miller_p VSS      OUT      VDD  sg13_hv_pmos w=6u l=0.4u ng=1      $ pmos half, flattens the resistance over the swing
-XCMN   fold_r   miller_n cap_cmim w=21.6u l=21.6u                         $ 0.7 pF
+XCMN   fold_r   miller_n cap_cmim w=23.8u l=23.8u                         $ 0.85 pF
 XRZNN  miller_n VDD      OUT      VSS  sg13_hv_nmos w=3u l=0.45u ng=1     $ as XRZPN
 XRZNP  miller_n VSS      OUT      VDD  sg13_hv_pmos w=6u l=0.4u ng=1      $ as XRZPP
 

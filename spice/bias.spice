@@ -10,8 +10,12 @@ XMPR IB_REF PB VDD VDD sg13_hv_pmos w=10u l=2u ng=1  ; refgen
 XMPT IB_TST PB VDD VDD sg13_hv_pmos w=10u l=2u ng=1  ; testin, also its amplifier load
 
 * column sink gate
-XMPN NB PB VDD VDD sg13_hv_pmos w=2u l=2u ng=1  ; 1 uA
-XMNB NB NB VSS VSS sg13_hv_nmos w=10u l=2u ng=1  ; a third of colsrc, same L, so the column gets 3 uA
+* The branch runs at the sink's own current and size, so its noise reaches the column once, and a
+* pmos in triode with XCNB filters it above about 50 kHz, where the double sampling passes it.
+XMPN NBD PB VDD VDD sg13_hv_pmos w=6u l=2u ng=1  ; 3 uA
+XMNB NBD NBD VSS VSS sg13_hv_nmos w=4u l=8u ng=1  ; equal to colsrc
+XMRN NBD VSS NB NBD sg13_hv_pmos w=0.5u l=12u ng=1  ; 1.7 MOhm over the corners, own well at NBD
+XCNB NB VSS cap_cmim w=36.5u l=36.5u  ; 2 pF
 
 * test gate level, two VGS above ground so it tracks the test switch
 XMPV VTB PB VDD VDD sg13_hv_pmos w=4u l=2u ng=1  ; 2 uA

@@ -1,14 +1,20 @@
 .subckt refgen IB VCM VW VRW WIN WINB VRST VLOG VDD VSS
 * BIAS
-XMB IB IB VSS VSS sg13_hv_nmos w=10u l=2u ng=1  ; 5 uA diode
-XMB1 PR IB VSS VSS sg13_hv_nmos w=10u l=2u ng=1  ; 5 uA into the pmos diode
-XMPR PR PR VDD VDD sg13_hv_pmos w=10u l=2u ng=1
+XMB IB IB VSS VSS sg13_hv_nmos w=10u l=2u ng=1  ; 5 uA diode, also the reference of the window replica
+XMB1 PRD IB VSS VSS sg13_hv_nmos w=10u l=2u ng=1  ; 5 uA into the pmos diode, equal to XMB
+XMPR PRD PRD VDD VDD sg13_hv_pmos w=2.8u l=4u ng=1  ; gm/ID 2.6, one 12.6th of XMPS
+
+* V_CM FILTER
+* XMPS copies the reference 12.6 times into the follower, so its gate is filtered to about 50 kHz
+* by a pmos in triode and XCPR, a time constant of 3 to 4 us at power-up.
+XMRP PRD VSS PR PRD sg13_hv_pmos w=0.5u l=20u ng=1  ; 0.65 to 1 MOhm over the corners, own well at PRD
+XCPR VDD PR cap_cmim w=51.6u l=51.6u  ; 4 pF
 
 * V_CM
-* a pmos follower with its gate at ground, so V_CM is one VSG (about 0.8 V) and ignores VDD;
+* a pmos follower with its gate at ground, so V_CM is one VSG (about 0.85 V) and ignores VDD;
 * a poly divider from VRST stalled the simulator (its model leaves its range 2.8 V above the substrate)
-XMPF VSS VSS VCM VCM sg13_hv_pmos w=30u l=0.45u ng=3  ; sinks the C_R kick at XFER, 1/gm about 1.6 kOhm at 60 uA
-XMPS VCM PR VDD VDD sg13_hv_pmos w=120u l=2u ng=12  ; 60 uA
+XMPF VSS VSS VCM VCM sg13_hv_pmos w=30u l=0.45u ng=3  ; sinks the C_R kick at XFER, 1/gm about 2 kOhm at 69 uA
+XMPS VCM PR VDD VDD sg13_hv_pmos w=35.2u l=4u ng=4  ; 69 uA at gm/ID 2.6, low gm so its own noise stays below the follower's
 XCDEC VCM VSS cap_cmim w=40u l=40u  ; 2.4 pF holds V_CM while the follower takes over
 
 * WINDOW REPLICA

@@ -1,48 +1,145 @@
 import os
+import re
 import sys
+import tempfile
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure import raw  # noqa: E402
+from measure import MeasureError, raw  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 SAMPLE_GAP = 8e-6  # s, between the signal and reset samples at 1 MHz
+AUTOZERO_GAP = 5e-6  # s, from AZ opening to the end of the DONE cycle at 1 MHz
 GAIN = 1
 C_ADC = 2e-12  # F, the ADC's sampling capacitor
+ROLLOFF_DB = 20  # least fall of each density from its peak to the top of the band
+TABLE_ROWS = 12
 
 
-def spectrum(name):
-    plot = raw.read(os.path.join(os.environ["SIGNOFF_DIR"], name))[0]
+def read_plot(name):
+    """Noise spectrum plot of one phase, with every generator's density."""
+    path = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    with open(path, "rb") as handle:
+        blob = handle.read()
+
+    # The kit's PSP model has two noise generators that are both named 'flicker', which the
+    # raw reader rejects. The second of each pair gets a suffix in a copy of the file.
+    start = blob.find(b"Variables:\n")
+    end = blob.find(b"Binary:\n", start)
+    if start < 0 or end < 0:
+        sys.exit(f"{name}: no variable list")
+    seen = set()
+    lines = []
+    for line in blob[start:end].split(b"\n"):
+        fields = line.split(b"\t")
+        if len(fields) > 2:
+            while fields[2] in seen:
+                fields[2] += b"_2"
+            seen.add(fields[2])
+        lines.append(b"\t".join(fields))
+    with tempfile.NamedTemporaryFile(suffix=".raw", dir=os.environ["SIGNOFF_DIR"]) as copy:
+        copy.write(blob[:start] + b"\n".join(lines) + blob[end:])
+        copy.flush()
+        try:
+            plot = raw.select(raw.read(copy.name), "Noise Spectral Density")
+        except MeasureError as error:
+            sys.exit(f"{name}: {error}")
+
     frequency = np.real(plot["frequency"])
     density = np.real(plot["onoise_spectrum"])
     if not np.all(np.isfinite(density)) or np.any(density < 0):
         sys.exit(f"{name}: the noise density is negative or not a number somewhere")
-    return frequency, density ** 2
+    return plot, frequency, density
+
+
+def band_weight(frequency, gap):
+    """Mean of 4 sin^2(pi f gap) over each interval, so the fast ripple of the weight needs no points."""
+    phase = 2 * np.pi * gap * frequency
+    width = np.diff(phase)
+    return 2 - 2 * np.diff(np.sin(phase)) / width
 
 
 def integrate(frequency, power, weight=None):
+    """Power in each interval by the trapezoid rule, times the interval's weight."""
+    parts = 0.5 * (power[1:] + power[:-1]) * np.diff(frequency)
+    if weight is not None:
+        parts = parts * weight
+    return np.sum(parts)
+
+
+def rolloff(name, density, weight=None):
+    """Fall of the integrated density, weight included, from its peak to the top of the band."""
+    power = 0.5 * (density[1:] ** 2 + density[:-1] ** 2)
     if weight is not None:
         power = power * weight
-    return np.trapezoid(power, frequency)
+    fall = 10 * np.log10(np.max(power) / power[-1])
+    print(f"rolloff_{name}_db = {fall:.1f}")
+    return fall
+
+
+def contributors(label, plot, frequency, weight, total):
+    """Each device's share of a phase, the table of the note on chain noise."""
+    names = [name for name in plot.names if name.lower().startswith("onoise_")
+             and name.lower() != "onoise_spectrum"]
+    keys = {name.lower() for name in names}
+
+    # a device's total has its generators beside it as NAME_GENERATOR
+    devices = {}
+    for name in names:
+        key = name.lower()
+        parts = key.split("_")
+        if any("_".join(parts[:cut]) in keys for cut in range(2, len(parts))):
+            continue
+        device = re.sub(r"^onoise_(n|r|c)\.", "", key)
+        device = re.sub(r"\.(nsg13_hv_[np]mos|r\d*|c\d*)$", "", device)
+        power = np.real(plot[name]) ** 2
+        devices[device] = devices.get(device, 0.0) + integrate(frequency, power, weight)
+
+    listed = sum(devices.values())
+    print(f"{label}: {np.sqrt(total) * 1e6:.1f} uV rms, devices sum to {np.sqrt(listed) * 1e6:.1f} uV")
+    ranked = sorted(devices.items(), key=lambda item: -item[1])
+    for device, power in ranked[:TABLE_ROWS]:
+        print(f"  {device:34s} {np.sqrt(power) * 1e6:7.1f} uV {100 * power / total:6.1f} %")
+    rest = sum(power for _, power in ranked[TABLE_ROWS:])
+    print(f"  {'others':34s} {np.sqrt(rest) * 1e6:7.1f} uV {100 * rest / total:6.1f} %")
 
 
 # SAMPLING
-# both samples see the same follower and sink, so their difference is weighted
-# by the double-sampling response; switch noise sampled twice comes out doubled
-frequency, power = spectrum("noise_sample.raw")
-weight = 4 * np.sin(np.pi * frequency * SAMPLE_GAP) ** 2
-sampled = GAIN ** 2 * integrate(frequency, power, weight)
+# Both samples see the same follower and sink, so their difference is weighted by the
+# double-sampling response, and switch noise sampled twice comes out doubled.
+plot, frequency, density = read_plot("noise_sample.raw")
+weight = band_weight(frequency, SAMPLE_GAP)
+sampled = GAIN ** 2 * integrate(frequency, density ** 2, weight)
+falls = [rolloff("sample", density, weight)]
+contributors("sample", plot, frequency, weight, sampled / GAIN ** 2)
 
-frequency, power = spectrum("noise_az.raw")
-autozero = integrate(frequency, power)
+# AUTO-ZERO
+# Below 1/(6 gap) the charge left on X is taken again at the transfer, where X sits at the same
+# level, so it is weighted as a double sample. Above, the weight is 1 because the transfer phase
+# counts its own part. C_F carries no such part, since both plates follow X there.
+plot, frequency, density = read_plot("noise_az.raw")
+weight = np.minimum(band_weight(frequency, AUTOZERO_GAP), 1.0)
+corner = 1 / (6 * AUTOZERO_GAP)
+middle = 0.5 * (frequency[1:] + frequency[:-1])
+weight[middle > corner] = 1.0
+autozero = integrate(frequency, density ** 2, weight)
+falls.append(rolloff("az", density, weight))
+contributors("az", plot, frequency, weight, autozero)
 
-frequency, power = spectrum("noise_xfer.raw")
-transfer = integrate(frequency, power)
+# TRANSFER
+# The auto-zero resets C_F but stores no input offset of the amplifier, which reaches the output
+# times 1 + (C_S + C_R)/C_F. Its low-frequency noise is therefore counted in full.
+plot, frequency, density = read_plot("noise_xfer.raw")
+transfer = integrate(frequency, density ** 2)
+falls.append(rolloff("xfer", density))
+contributors("xfer", plot, frequency, None, transfer)
 
 load = BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15) / C_ADC
 
 total = sampled + autozero + transfer + load
 for name, value in (("sample", sampled), ("az", autozero), ("xfer", transfer), ("load", load)):
     print(f"vn_{name}_uv = {np.sqrt(value) * 1e6:.1f}")
+if min(falls) < ROLLOFF_DB:
+    sys.exit(f"a phase's density falls only {min(falls):.1f} dB by the top of its band")
 print(f"vn_out_uv = {np.sqrt(total) * 1e6:.1f}")

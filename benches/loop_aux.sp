@@ -1,7 +1,7 @@
 AMILOG test input loop gain and V_CM buffer response
 
-.param itest=20p cpin=15p kick_v=1
-.option abstol=1e-16  ; the default 1 pA would swamp a 20 pA tester current
+.param dec0=1 dec1=1 step=0 cpin=15p kick_v=1
+.option abstol=1e-16  ; the default 1 pA would swamp the 20 pA node current
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}
@@ -19,16 +19,19 @@ RTEST test_drive test 1k
 RTESTB testb_drive testb 1k
 
 * TESTER AND PAD
-* Tester current sink behind 5 pF of channel capacitance and 50 Ohm, then the pad capacitance at the pin
-ITESTER tester 0 dc {itest} pwl(0 {itest} 1m {itest} 1.001m {1.1*itest})
-CCHAN tester 0 5p
-RCHAN tester pin 50
-CPAD pin 0 {cpin}
+* The bench's tester on the kit's analog pad cell, DEC 3 (20 nA) or 0 (20 uA). ISTEP adds a 10% step
+* of the lowest pin current at 1 ms for the time constant.
+.include benches/include/tester.inc
+VDDD vdd_d 0 {vdd_d}
+VEN en 0 {vdd_d}
+VDEC0 dec0 0 {dec0*vdd_d}
+VDEC1 dec1 0 {dec1*vdd_d}
+XTST pin dec0 dec1 en vdd vdd_d 0 tester cpad={cpin}
+ISTEP pin 0 dc 0 pwl(0 0 1m 0 1.001m {step})
 
 * The loop closes inside testin (XMA's gate and XMC's source share the pin), so the pin is
 * the only break a bench can reach. A series source there gives T = Z_pin / Z_testin, whose
 * zeros are the closed-loop poles (Middlebrook's voltage injection at a one-node break).
-* Breaking XMC's gate in a scratch copy of testin gave margins within 3 degrees of these at tt and ss_cold.
 VINJ pin pin_in dc 0 ac 0
 
 * TEST INPUT
@@ -77,9 +80,15 @@ set pm_worst = 360
 set fail = 0
 
 * TEST INPUT LOOP GAIN
-foreach current 20p 20n
+foreach current 20n 20u
   foreach pad 12p 15p
-    alterparam itest = $current
+    if $current = 20n
+      alterparam dec0 = 1
+      alterparam dec1 = 1
+    else
+      alterparam dec0 = 0
+      alterparam dec1 = 0
+    end
     alterparam cpin = $pad
     reset
     alter vinj acmag=1
@@ -116,9 +125,11 @@ end
 echo testin_pm_deg = $pm_worst
 
 * PIN TIME CONSTANT
-* A 10% step of the tester current at 1 ms, at 20 pA and 15 pF. tau is the time
-* the line current takes to reach 63.2% of its step.
-alterparam itest = 20p
+* A 10% step of the lowest pin current (20 nA, node current 20 pA) at 1 ms with 15 pF. tau is the
+* time that the current onto the line takes to reach 63.2% of its step.
+alterparam dec0 = 1
+alterparam dec1 = 1
+alterparam step = 2n
 alterparam cpin = 15p
 reset
 tran 2u 4m

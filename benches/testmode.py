@@ -16,7 +16,21 @@ time = plot["time"]
 outputs = frame_outputs(time, plot["v(done)"], plot["v(vout)"], 0.6, 12, before=20e-9)
 linear, linear_diode, tested, diode = outputs[0:2], outputs[2:4], outputs[4:8], outputs[8:12]
 
+# WINDOW
+top = float(os.environ["SIGNOFF_VDD"]) - OUT_HEADROOM
+margin_low = (min(tested.min(), diode.min()) - OUT_LOW) * 1e3
+margin_high = (top - max(tested.max(), diode.max())) * 1e3
+print(f"window_margin_low_mv = {margin_low:.1f}")
+print(f"window_margin_high_mv = {margin_high:.1f}")
+print(f"window_margin_mv = {min(margin_low, margin_high):.1f}")
+
+# A decade outside the output range voids the slope: two clipped responses would agree.
+clipped = [f"{current * 1e12:g} pA" for current, low, high in
+           zip(LOG_CURRENTS, np.minimum(tested, diode), np.maximum(tested, diode)) if low < OUT_LOW or high > top]
+
 # LOG SLOPE
+if clipped:
+    sys.exit(f"decades outside the output range ({', '.join(clipped)}): no slope at this corner")
 slope_test = slope.slope_mv_dec(LOG_CURRENTS, tested)
 slope_diode = slope.slope_mv_dec(LOG_CURRENTS, diode)
 print(f"slope_test_mv_dec = {slope_test:.2f}")
@@ -29,14 +43,6 @@ errors = 100 * (10 ** ((tested - diode) / (slope_diode * 1e-3)) - 1)
 for current, error in zip(LOG_CURRENTS, errors):
     print(f"decade_{current * 1e12:g}pA_err_pct = {error:.2f}")
 print(f"decade_err_pct = {errors[np.argmax(np.abs(errors))]:.2f}")
-
-# WINDOW
-top = float(os.environ["SIGNOFF_VDD"]) - OUT_HEADROOM
-margin_low = (min(tested.min(), diode.min()) - OUT_LOW) * 1e3
-margin_high = (top - max(tested.max(), diode.max())) * 1e3
-print(f"window_margin_low_mv = {margin_low:.1f}")
-print(f"window_margin_high_mv = {margin_high:.1f}")
-print(f"window_margin_mv = {min(margin_low, margin_high):.1f}")
 
 # LINEAR FRAMES
 # 20 pA then 200 pA from the tester, against photodiode flashes of the same currents and

@@ -4,8 +4,8 @@ AMILOG production test against the photodiode, gain 4, TINT 1 and 3, tester with
 .param pass=2
 .csparam pass={pass}
 .param gain=4 tint=1 tint_later=3 tclk=1u
-.param tdlin={8300*tclk} tdlin0={8301*tclk} tlin={1049*tclk}
-.param tlog={10550*tclk} tdiode={23050*tclk} tdiode0={23051*tclk} tframe={3097*tclk}
+.param tdlin={2300*tclk} tdlin0={2301*tclk} tlin={1049*tclk}
+.param tlog={4550*tclk} tdiode={17050*tclk} tdiode0={17051*tclk} tframe={3097*tclk}
 .param tint_at={tlog - 50*tclk}
 
 .if (pass == 1)
@@ -14,10 +14,10 @@ AMILOG production test against the photodiode, gain 4, TINT 1 and 3, tester with
 
 * SEQUENCE
 * The tester sets V_LOG, OSEL and TINT before each START, as the frame table asks.
-* linear test at V_LOG 2.4 V, window off, TINT 1: two frames of 4133 cycles from the START seen at 6 us
-* photodiode linear frames, same settings: two normal frames of 1049 cycles from 8301 us
-* log test at V_LOG 3.0 V, window on, TINT 3: four frames of 3097 cycles from 10550 us
-* photodiode log frames, same settings: four frames of 3097 cycles from 23051 us
+* linear test at V_LOG 2.4 V, window off, TINT 1: two frames of 1061 cycles from the START seen at 6 us
+* photodiode linear frames, same settings: two normal frames of 1049 cycles from 2301 us
+* log test at V_LOG 3.0 V, window on, TINT 3: four frames of 3097 cycles from 4550 us
+* photodiode log frames, same settings: four frames of 3097 cycles from 17051 us
 VSTART STARTS 0 PWL(0 0 {5*tclk} 0 {5*tclk + 2n} {vdd_d} {20*tclk} {vdd_d} {20*tclk + 2n} 0
 + {tdlin} 0 {tdlin + 2n} {vdd_d} {tdlin0 + 1.5*tlin} {vdd_d} {tdlin0 + 1.5*tlin + 2n} 0
 + {tlog - tclk} 0 {tlog - tclk + 2n} {vdd_d} {tlog + 20*tclk} {vdd_d} {tlog + 20*tclk + 2n} 0
@@ -40,7 +40,7 @@ VLOGS VLOGS 0 PWL(0 2.4 {tlog - 50*tclk} 2.4 {tlog - 50*tclk + 100n} 3.0)
 * cycles before XS opens (cycles 1012 to 1031 of a normal frame), because at 70 C the loads'
 * leakage over a whole 1 ms frame depends on PH and bends the step. The log frames see 20 nA to
 * 20 pA, a decade a frame, from two cycles into each frame.
-XTST ITEST DEC0 DEC1 TEST 0 tester cpad=15p
+XTST ITEST DEC0 DEC1 TEST VDD VDD_D 0 tester cpad=15p
 .param tflash={1012*tclk} tflash_end={1031.5*tclk}
 IFLASH PH 0 PWL(0 0 {tdlin0 + tflash} 0 {tdlin0 + tflash + 2n} 20p {tdlin0 + tflash_end} 20p
 + {tdlin0 + tflash_end + 2n} 0 {tdlin0 + tlin + tflash} 0 {tdlin0 + tlin + tflash + 2n} 200p

@@ -10,7 +10,7 @@
 //   frame            R         N         length
 //   normal           4         1024 T    1024 T + 25
 //   test, log        4         1024 T    1024 T + 25
-//   test, linear     4096 T    16 T      4112 T + 21
+//   test, linear     1024 T    16 T      1040 T + 21
 //
 // Phases within a frame, by first cycle:
 //
@@ -165,11 +165,11 @@ module amilog_seq (
     endcase
 
     // The linear hold keeps the pixel in reset while the test line settles at the new current.
-    // From idle the line must fall about 0.4 V on the tester's current (3 ms at 20 pA), hence
-    // 4096 cycles a TINT unit.
+    // The line idles below its test level and is pulled up by the reset pixel's test switch, whose
+    // time constant is 0.35 ms at 20 pA, hence 1024 cycles a TINT unit.
     if (begin_frame) begin
       phase_next = RESET;
-      count_next = linear_next ? {periods_next, 12'd0} - 16'd1 : 16'd3;
+      count_next = linear_next ? {2'd0, periods_next, 10'd0} - 16'd1 : 16'd3;
     end
   end
 

@@ -12,14 +12,37 @@ XMPS VCM PR VDD VDD sg13_hv_pmos w=120u l=2u ng=12  ; 60 uA
 XCDEC VCM VSS cap_cmim w=40u l=40u  ; 2.4 pF holds V_CM while the follower takes over
 
 * WINDOW REPLICA
-* reference current 0.7 nA into a stack ten times the pixel's, so it sits at the pixel's level for 70 pA
+* A stack ten times the pixel's, fed a reference current that falls as VDD rises, so the decades
+* follow the output range, whose top moves with VDD. A weak-inversion pmos pair compares VDD/7 with
+* VRST/7 and steers its tail away from the stack as VDD climbs above VRST. The stack turns the current
+* ratio back into volts with the same U_T, so the shift, about twice the pair's input difference,
+* does not move with temperature. At VDD = 3.0 V the stack sits at the pixel's level for about 50 pA.
 XMD1 PD1 IB VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1  ; 250 nA
 XMD2 PD1 PD1 VDD VDD sg13_hv_pmos w=20u l=4u ng=2
-XMD3 ND3 PD1 VDD VDD sg13_hv_pmos w=1u l=4u ng=1  ; 12.5 nA
+XMD3 TS PD1 VDD VDD sg13_hv_pmos w=2.4u l=4u ng=1  ; 30 nA pair tail
+XMWA ND3 VA TS TS sg13_hv_pmos w=10u l=2u ng=1  ; pair, own well, weak inversion at 30 nA
+XMWB VSS VB TS TS sg13_hv_pmos w=10u l=2u ng=1
 XMD4 ND3 ND3 VSS VSS sg13_hv_nmos w=18u l=4u ng=2
-XMD5 PHR ND3 VSS VSS sg13_hv_nmos w=1u l=4u ng=1  ; 0.7 nA sink
+XMD5 PHR ND3 VSS VSS sg13_hv_nmos w=1u l=4u ng=1  ; an 18th of XMWA's current into the stack
 XMLA XLR XLR VLOG VLOG sg13_hv_pmos w=20u l=2u ng=2  ; pixel load times ten, own well
 XMLB PHR PHR XLR XLR sg13_hv_pmos w=20u l=2u ng=2
+
+* supply and reset level in sevenths, pmos diodes each in its own well, so equal devices share the
+* voltage exactly; VA and VB are their lowest taps
+XMSA1 SA1 SA1 VDD VDD sg13_hv_pmos w=10u l=1u ng=1  ; 0.43 to 0.51 V each, 10 pA to 0.3 uA
+XMSA2 SA2 SA2 SA1 SA1 sg13_hv_pmos w=10u l=1u ng=1
+XMSA3 SA3 SA3 SA2 SA2 sg13_hv_pmos w=10u l=1u ng=1
+XMSA4 SA4 SA4 SA3 SA3 sg13_hv_pmos w=10u l=1u ng=1
+XMSA5 SA5 SA5 SA4 SA4 sg13_hv_pmos w=10u l=1u ng=1
+XMSA6 VA VA SA5 SA5 sg13_hv_pmos w=10u l=1u ng=1
+XMSA7 VSS VSS VA VA sg13_hv_pmos w=10u l=1u ng=1
+XMSB1 SB1 SB1 VRST VRST sg13_hv_pmos w=10u l=1u ng=1
+XMSB2 SB2 SB2 SB1 SB1 sg13_hv_pmos w=10u l=1u ng=1
+XMSB3 SB3 SB3 SB2 SB2 sg13_hv_pmos w=10u l=1u ng=1
+XMSB4 SB4 SB4 SB3 SB3 sg13_hv_pmos w=10u l=1u ng=1
+XMSB5 SB5 SB5 SB4 SB4 sg13_hv_pmos w=10u l=1u ng=1
+XMSB6 VB VB SB5 SB5 sg13_hv_pmos w=10u l=1u ng=1
+XMSB7 VSS VSS VB VB sg13_hv_pmos w=10u l=1u ng=1
 
 * replica followers, five times the pixel's follower and row select at five times the column current
 XMSW VDD PHR SW VSS sg13_hv_nmos w=10u l=0.6u ng=2

@@ -42,7 +42,9 @@ XNOFF TSTG TESTB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1  ; grounds TSTG outside 
 * Outside test mode the line is held at IB, one VGS above ground, which keeps every test switch off
 * (gate at ground) and sits below the line's level in test mode. The line then starts from below, where
 * the reset pixel's test switch pulls it up as a follower, instead of slewing down on the node current.
-* The pin is held at ground, so every node has an operating point.
+* The pin is held at IB as well, near its test level, so the tester's current at the start of test
+* mode does not pull the pad below ground (a pin held at ground stalled the testmode bench on the
+* pad's protection diode).
 XKEEP TLINE TESTB IB VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  ; static, minimum size
-XPOFF ITEST TESTB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XPOFF ITEST TESTB IB VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 .ends testin

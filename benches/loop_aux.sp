@@ -20,14 +20,14 @@ RTESTB testb_drive testb 1k
 
 * TESTER AND PAD
 * The bench's tester on the kit's analog pad cell, DEC 3 (20 nA) or 0 (20 uA). ISTEP adds a 10% step
-* of the lowest pin current at 1 ms for the time constant.
+* of the lowest pin current at 0.2 ms for the time constant.
 .include benches/include/tester.inc
 VDDD vdd_d 0 {vdd_d}
 VEN en 0 {vdd_d}
 VDEC0 dec0 0 {dec0*vdd_d}
 VDEC1 dec1 0 {dec1*vdd_d}
 XTST pin dec0 dec1 en vdd vdd_d 0 tester cpad={cpin}
-ISTEP pin 0 dc 0 pwl(0 0 1m 0 1.001m {step})
+ISTEP pin 0 dc 0 pwl(0 0 0.2m 0 0.2001m {step})
 
 * The loop closes inside testin (XMA's gate and XMC's source share the pin), so the pin is
 * the only break a bench can reach. A series source there gives T = Z_pin / Z_testin, whose
@@ -125,24 +125,25 @@ end
 echo testin_pm_deg = $pm_worst
 
 * PIN TIME CONSTANT
-* A 10% step of the lowest pin current (20 nA, node current 20 pA) at 1 ms with 15 pF. tau is the
-* time that the current onto the line takes to reach 63.2% of its step.
+* A 10% step of the lowest pin current (20 nA, node current 20 pA) at 0.2 ms with 15 pF. tau is the
+* time that the current onto the line takes to reach 63.2% of its step. At 20 nA the pin settles in
+* tens of microseconds, so 0.6 ms after the step shows the final current.
 alterparam dec0 = 1
 alterparam dec1 = 1
 alterparam step = 2n
 alterparam cpin = 15p
 reset
-tran 2u 4m
-meas tran i_before avg i(vtl) from=0.8m to=1m
-meas tran i_after avg i(vtl) from=3.8m to=4m
+tran 0.5u 0.8m
+meas tran i_before avg i(vtl) from=0.15m to=0.2m
+meas tran i_after avg i(vtl) from=0.75m to=0.8m
 let i_63 = i_before + 0.632 * (i_after - i_before)
 let t_63 = -1
-meas tran t_63 when i(vtl)=i_63 cross=1 td=1m
+meas tran t_63 when i(vtl)=i_63 cross=1 td=0.2m
 if t_63 < 0
   echo Error: the line current never reached 63% of its step
   set fail = 1
 end
-let tau_ms = (t_63 - 1.0005m) * 1e3
+let tau_ms = (t_63 - 0.20005m) * 1e3
 let step_pa = abs(i_after - i_before) * 1e12
 echo tau_pin_ms = $&tau_ms
 echo tau_step_pa = $&step_pa

@@ -7,7 +7,9 @@ to S5. Cases C1 to C3 are changes that the schematic runs forced on it. Every fi
 from the schematic, from ``signoff run signoff/amilog.toml`` of 2026-12-23 as CI ran it on a clean clone
 (commit 17be20a), at the corner named. Severity is high where a binding row fails at some corner, and
 medium where a row or a required function is at risk. The status says whether the row that
-covers the case is met in that run, or stands on signoff/pending.
+covers the case is met in that run, or stands on signoff/pending. Rows R1 to C3 keep the figures
+of that run. The cases L1 to L9 come from a review of the landed column and the cases T1 onward
+from a fresh review of the changed test input; their figures name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +160,174 @@ covers the case is met in that run, or stands on signoff/pending.
        (notes/006-noise-transfer-phase-at-rail.md).
      - noise bench: 445.9 to 500.7 uV (transfer phase 341.6 to 379.2 uV) over the four corners. chain_noise open on signoff/pending.
 
+
+Review of the landed column
+---------------------------
+
+The landed column (commit 32dfdc3) was reviewed from its clean-clone CI run and from short DC,
+.noise and transient runs of the same netlists at tt, ss_cold, ss_hot and ff_hot. Figures marked
+"CI" come from the CI run of the commit that this table ships with (see the README). Other figures
+come from ``signoff sim signoff/amilog.toml BENCH --corner C`` on the schematic of the block named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure, status
+   * - L1
+     - chain_noise read 446 to 501 uV. The sampled term was mostly bias noise (the column sink's
+       reference copied three times unfiltered, V_CM's source copying its reference twelve times),
+       the auto-zero term integrated a density that stays flat to 10 GHz, and the transfer term
+       was set by the amplifier's sinks and top mirror at gm/ID 7 and 8.
+     - high
+     - Sink branch one to one at gm/ID 5 behind a triode pmos filter, V_CM source at gm/ID 2.6
+       behind a filtered gate, amplifier sinks at gm/ID 3.7 on their own bias, top mirror at 3.8,
+       1 pF on each bias gate, 0.85 pF compensation. The auto-zero term is the charge left on the
+       C_F units and X over C_F, and the bench prints each phase's roll-off and fails below 20 dB
+       (notes/060-chain-noise.md).
+     - noise bench on the schematic: 295.3, 284.3, 318.3, 312.0 uV at tt, ss_cold, ss_hot,
+       ff_hot; roll-off 38 to 98 dB. CI: see the README. chain_noise met.
+   * - L1c
+     - The plan weighted the amplifier's noise below 100 kHz as cancelled by the auto-zero. It is
+       not cancelled: the auto-zero resets C_F and stores no offset, so the amplifier's offset
+       and low-frequency noise reach the output with the noise gain 1 + (C_S + C_R)/C_F. With
+       2 mV in series with the amplifier input the settle deck's output moved by 18.3 mV at
+       gain 4 (tt, schematic).
+     - medium
+     - No circuit change. The noise bench counts the transfer term in full and cancels only the
+       charge on X below 33 kHz. The amplifier's offset spread appears as column offset, which
+       log_fpn holds over mismatch samples. Storing the offset on C_S and C_R would change the
+       charge transfer and needs its own review.
+     - noise bench (transfer term in full); fpn bench, 20 samples at tt (CI).
+   * - L2
+     - At ff_hot the 20 pA test decade and the photodiode's both clipped at the bottom rail
+       (testmode_window -210 mV), and testmode_slope passed because two clipped responses agreed.
+     - high
+     - The window replica takes its current from a weak-inversion pair comparing VDD/7 with
+       VRST/7, so the window follows the supply while V_CM stays put
+       (notes/071-test-window-follows-supply.md). A decade outside the output range makes the
+       testmode bench exit without a slope.
+     - testmode bench, every corner (CI): testmode_window and testmode_slope.
+   * - L3
+     - fpn.vout_log_mv subtracted each sample's own dark output, a per-pixel dark-frame
+       correction that takes out most of the load threshold mismatch.
+     - medium
+     - The fpn bench runs no dark frame and prints the 2 nA output after CDS minus V_CM.
+     - fpn bench, 20 samples at tt (CI), log_fpn (stretch).
+   * - L4
+     - One CI run took 1906 to 2148 s before the core configuration existed. The long runs are
+       limited by edges and devices, not by the time step.
+     - medium
+     - fpn runs two frames a sample in place of three. knee and column_typ run once for each
+       V_LOG in parallel (benches/cosim.py), so no single run holds the whole sweep. The linear
+       test hold is 1024 TINT cycles in place of 4096. The pin step of loop_aux lasts 0.8 ms in
+       place of 4 ms, since the pin now settles in tens of microseconds.
+     - .ci/run prints its wall time; the README holds the time of each bench (CI).
+   * - L5
+     - The tester model put the pin on a bare 15 pF. The kit's pad cell leaks -111 pA at tt,
+       -314 pA at ss_hot and +698 pA at 70 C ff, against a 20 pA tester current, and the node's
+       slope over four decades fell from 187 to 126 mV/dec at tt.
+     - high
+     - The tester sinks 1000 times the node current (20 nA to 20 uA) on the kit's
+       sg13g2_IOPadAnalog, and testin divides it at equal current density on both sides of each
+       mirror (9:10 cascode split, PMOS 25:1, NMOS 36:1), so a ratio error shifts every decade
+       alike (notes/070-test-pin-pad-leakage.md). The pad leakage is at most 3.5% of the lowest
+       pin current.
+     - testmode bench with the pad cell, every corner (CI): testmode_slope, testmode_linear.
+       loop_aux: testin_stability, testin_pin_settling (CI). Fresh review: cases T1 onward.
+   * - L6
+     - The row select (1/0.45 um) ran out of gate drive near the reset level: readout gain 0.692
+       at PH 2.9 V at ss_cold against 0.84 for the follower, so the knee's low-light line was
+       shallow and knee_ratio inflated (2.19 at ss_cold).
+     - medium
+     - Row select 8/0.45 um: 6.4 mV drop at 2.9 V at ss_cold
+       (notes/012-row-select-headroom.md).
+     - readout bench prints the drop at 2.9 V and the gain at 2.85 V, row row_select_drop
+       (at most 10 mV), every corner (CI). Planted fault row_select_length (4.5 um length) gave
+       95.4 mV at ss_cold. knee at tt: 3.843 (was 4.022).
+   * - L7
+     - XS opens the bottom plate of C_S first, but the top plate goes to X at transfer, so the
+       SHS switch's level-dependent charge reaches the output.
+     - low
+     - No change. With a single-ended inverting transfer the X-side plate of a capacitor enters
+       the output with the sign of the level it sampled. For the output to rise with light
+       (reset minus signal), the signal capacitor's X-side plate must be the one that sampled the
+       column, so transferring C_S's bottom plate would add the two samples instead of
+       subtracting them. The SHS switch is a complementary pair of equal W and L, whose channel
+       charges change in opposite directions with the level to first order.
+     - column bench prints transfer_err_pct at three levels (CI).
+   * - L8
+     - startup.py compared the gain stage's current with its own final value and never checked
+       V_CM or VOUT, and COL was an ideal source with testin absent.
+     - medium
+     - The start-up bench runs the whole column (pixels, column source, test input, tester on
+       the pad, level shifters) from a 10 us ramp with the sequencer's reset state, and judges the
+       end against the expected state: supply current 300 to 700 uA, V_CM between 0.3 V and
+       VDD - 2.0 V (room for the gain-4 swing), VOUT within 20 mV of V_CM, the photodiode node at
+       VRST, and every shifter output at its input's level.
+     - startup bench, every corner (CI).
+   * - L9
+     - Found by the new start-up bench: during the ramp, with VDD between about 1.5 and 2.6 V,
+       the gain stage in auto-zero (unity feedback) swings by about 1 V at VOUT, because its
+       cascode and class-AB biases collapse at low supply. It stops once the supply is up, and
+       the ready time is met, but the run spends most of its time steps there
+       (notes/013-ramp-oscillation.md).
+     - low
+     - The amplifier of L1 (own sink bias, filtered bias gates, 0.85 pF) gives a start-up run of
+       80 s at tt in place of 6.5 minutes, with VOUT within 20 mV of V_CM 4.13 us into the ramp;
+       the ramp was not examined node by node again. The start-up bench puts 15 pF on the pin,
+       because with the kit's pad cell on it the run did not finish in 30 minutes
+       (notes/014-startup-with-pad-cell.md).
+     - startup bench (CI).
+
+Review of the changed test input
+--------------------------------
+
+The test input with the 1000:1 pin current, the tester on the kit's pad cell and the window that
+follows the supply was reviewed afresh, from the specification and the changed design alone
+(testin, tester model, window replica, pixel and column, the sequencer's test sequence, testmode
+and loop_aux). The reviewer ran ``signoff sim signoff/amilog.toml loop_aux --corner tt`` and its
+own DC and transient decks of bias, testin, the tester on the pad cell, 16 pixels and colsrc at
+tt, ss 3.0 V 0 C and ss 3.0 V 70 C. At ff 3.6 V 70 C that deck's operating point did not converge,
+so that corner was not checked by the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure, status
+   * - T1
+     - loop_aux's tau_pin_ms reads the current that the line keeper sinks, not the current drawn
+       from PH through the test switch, so it leaves out the line node (about 0.2 pF). At a 20 pA
+       node current that node's time constant is about 0.26 ms (hand), while the bench reads
+       26 us (tt). The reviewer's transients show the line settled at the end of the linear
+       hold: 20.56 pA against 20.50 pA at tt, 20.34 against 20.21 pA at ss 70 C.
+     - low
+     - Read the pixel-side current (a 0 V source in the read pixel's test branch) in loop_aux.
+       Open.
+     - loop_aux step run at ss_hot, once the bench reads the pixel side.
+   * - T2
+     - loop_aux reads the margin from Z_pin/Z_testin, not from the loop gain. At 20 nA the
+       difference is small (pin term near 7 kHz against a crossover of 0.78 to 0.88 MHz: 61.4
+       and 64.1 deg at 12 and 15 pF, tt). At 20 uA it reads 98 to 101 deg, more than a two-pole
+       loop gives, so that figure is not a loop margin.
+     - low
+     - Break the loop inside testin (AMP to the gates of XMC and XMG) with double injection, or
+       judge the 20 uA case from a pin-current step with 12 pF. Open.
+     - loop_aux at every corner (CI), testin_stability.
+   * - T3
+     - At ss 3.0 V 70 C the log slope at PH is 219 mV/dec (170 at ss 0 C, 186 at tt), so at gain
+       4 the three decades span about 2.1 V of a 2.3 V output range (hand, follower gain 0.8
+       assumed), leaving about 0.2 V for the window and offsets.
+     - medium
+     - The window margin is printed and held to zero or more at every corner. Open until the
+       testmode bench shows it.
+     - testmode bench at ss_hot (CI), testmode_window.

@@ -6,8 +6,10 @@ AMILOG is one readout column of a linear-logarithmic image sensor for endoscopy,
 Each pixel integrates linearly until its node reaches a level set by V_LOG, and two stacked PMOS
 diode loads compress the rest of the light logarithmically. A CDS sample-and-hold and a
 switched-capacitor gain stage (gain 1 to 4) deliver the reset-minus-signal voltage to a 2 pF ADC
-sampling load. In test mode a pin-fed current of 20 pA to 20 nA is drawn from the photosensitive
-node, so a tester with no light source can check both response regions. The pixel follows
+sampling load. In test mode the tester sinks 20 nA to 20 uA from its pin, and the column divides it
+by 1000 on chip and draws 20 pA to 20 nA from the photosensitive node, so a tester with no light
+source can check both response regions. The gain stage (amplifier, feedback capacitor units and
+their switches) is drawn (layout/core.py) and every column bench simulates its extraction. The pixel follows
 Vatteroni et al., "Linear-Logarithmic CMOS Pixel With Tunable Dynamic Range".
 
 ```
@@ -75,7 +77,7 @@ The plot is the record of `make typical` (runs/typical/20261223-0443.md): schema
 |---|---|---|
 | PH | | photodiode node of the read pixel (the photodiode is a bench model) |
 | VOUT | 0.3 V to VDD - 0.4 V | output to the ADC, 2 pF sampling load |
-| ITEST | | tester pin, held near 0.8 V in test mode |
+| ITEST | 20 nA to 20 uA | tester pin on the kit's analog pad cell, held near 0.8 V in test mode and divided by 1000 onto the test line |
 | IBIAS | 10 uA | bias current input |
 | VRST, VLOG | 2.8 V; 2.4 to 3.0 V | reset level and log reference from the bench |
 | RST_PX, RS, TEST, SHS, SHR, XS, AZ, XFER, G0 to G3, WIN | 1.2 V | switch controls from the sequencer, shifted to 3.3 V inside |
@@ -84,7 +86,7 @@ The plot is the record of `make typical` (runs/typical/20261223-0443.md): schema
 The sequencer (rtl/amilog_seq.sv) takes CLK, RST_N, START, TEST_EN, REGION, TINT[3:0],
 GAIN[1:0] and OSEL, and drives the switch controls, GSEL[3:0], DEC[1:0] and DONE. Its frame
 table is at the top of the file. A test runs as one START per region: REGION 0 gives two linear
-frames (20 pA, then 200 pA, 16 TINT cycles each after a 4096 TINT-cycle hold in reset with TEST
+frames (20 pA, then 200 pA, 16 TINT cycles each after a 1024 TINT-cycle hold in reset with TEST
 on), REGION 1 the four log decades (20 nA down to 20 pA). The tester sets V_LOG, GAIN, OSEL and
 TINT before each START and follows DEC while TEST is high.
 

@@ -11,3 +11,8 @@ mirror poles fall, and the auto-zero loop, closed from the start, loses its marg
 
 The run that found it: `signoff sim signoff/amilog.toml startup --corner tt`, then the same deck to
 5.2 us with every node saved.
+
+Status: with the amplifier of notes/060-chain-noise.md (own sink bias, 1 pF on each bias gate,
+0.85 pF compensation) the start-up run at tt takes 80 seconds in place of 6.5 minutes, and VOUT is
+within 20 mV of V_CM 4.13 us into the ramp, so the ramp is no longer spent oscillating. The ramp
+was not examined node by node again.

@@ -165,9 +165,11 @@ Review of the landed column
 ---------------------------
 
 The landed column (commit 32dfdc3) was reviewed from its clean-clone CI run and from short DC,
-.noise and transient runs of the same netlists at tt, ss_cold, ss_hot and ff_hot. Figures marked
-"CI" come from the CI run of the commit that this table ships with (see the README). Other figures
-come from ``signoff sim signoff/amilog.toml BENCH --corner C`` on the schematic of the block named.
+.noise and transient runs of the same netlists at tt, ss_cold, ss_hot and ff_hot. "CI" marks the
+rows whose figures at every corner must come from a whole CI run on this circuit. That run has not
+been completed yet: the one started on commit 26a97e2 had not finished its slope and knee runs at
+ss_cold and ss_hot after 25 minutes (notes/015-ci-slow-at-ss-with-extracted-core.md). Other figures
+come from ``signoff sim signoff/amilog.toml BENCH --corner C`` as named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +192,8 @@ come from ``signoff sim signoff/amilog.toml BENCH --corner C`` on the schematic 
        C_F units and X over C_F, and the bench prints each phase's roll-off and fails below 20 dB
        (notes/060-chain-noise.md).
      - noise bench on the schematic: 295.3, 284.3, 318.3, 312.0 uV at tt, ss_cold, ss_hot,
-       ff_hot; roll-off 38 to 98 dB. CI: see the README. chain_noise met.
+       ff_hot; roll-off 38 to 98 dB. chain_noise met on the schematic; on the extracted core (CI)
+       not yet shown.
    * - L1c
      - The plan weighted the amplifier's noise below 100 kHz as cancelled by the auto-zero. It is
        not cancelled: the auto-zero resets C_F and stores no offset, so the amplifier's offset
@@ -211,7 +214,8 @@ come from ``signoff sim signoff/amilog.toml BENCH --corner C`` on the schematic 
        VRST/7, so the window follows the supply while V_CM stays put
        (notes/071-test-window-follows-supply.md). A decade outside the output range makes the
        testmode bench exit without a slope.
-     - testmode bench, every corner (CI): testmode_window and testmode_slope.
+     - testmode bench, every corner (CI): testmode_window and testmode_slope. At tt (extracted
+       core): window margin 337.2 mV, slope error 0.573%.
    * - L3
      - fpn.vout_log_mv subtracted each sample's own dark output, a per-pixel dark-frame
        correction that takes out most of the load threshold mismatch.
@@ -237,7 +241,8 @@ come from ``signoff sim signoff/amilog.toml BENCH --corner C`` on the schematic 
        mirror (9:10 cascode split, PMOS 25:1, NMOS 36:1), so a ratio error shifts every decade
        alike (notes/070-test-pin-pad-leakage.md). The pad leakage is at most 3.5% of the lowest
        pin current.
-     - testmode bench with the pad cell, every corner (CI): testmode_slope, testmode_linear.
+     - testmode bench with the pad cell, every corner (CI): testmode_slope, testmode_linear (at
+       tt 0.573% and 2.32%).
        loop_aux: testin_stability, testin_pin_settling (CI). Fresh review: cases T1 onward.
    * - L6
      - The row select (1/0.45 um) ran out of gate drive near the reset level: readout gain 0.692
@@ -282,7 +287,8 @@ come from ``signoff sim signoff/amilog.toml BENCH --corner C`` on the schematic 
        the ramp was not examined node by node again. The start-up bench puts 15 pF on the pin,
        because with the kit's pad cell on it the run did not finish in 30 minutes
        (notes/014-startup-with-pad-cell.md).
-     - startup bench (CI).
+     - startup bench, every corner (CI). At tt 9.81 us, 539 uA, V_CM 0.852 V, VOUT 0.9 mV
+       from V_CM.
 
 Review of the changed test input
 --------------------------------

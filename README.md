@@ -36,8 +36,16 @@ clocked. log_fpn is the sigma over 20 mismatch samples at tt. Open rows are list
 reasons, on signoff/pending.
 
 That run ended SIGNOFF FAIL on one item alone: signoff/pending still held a row for the stretch
-row dynamic_range_120, under which nothing fails. The row has been removed since; no CI run has
-been made after that change, so SIGNOFF OPEN is expected but not yet shown.
+row dynamic_range_120, under which nothing fails.
+
+Since that run the column has changed: the gain stage is drawn and every column bench simulates
+its extraction, the amplifier, the bias and V_CM were reworked for noise, the row select is
+wider, and the test input divides a 1000 times larger pin current on the kit's pad cell. The table
+below is therefore the state of 17be20a, not of the current design. A whole CI run on the current
+design has not been completed: the one started on commit 26a97e2 had not finished its slope and
+knee runs at ss_cold and ss_hot after 25 minutes (notes/015-ci-slow-at-ss-with-extracted-core.md).
+Figures of single runs of the current design are in doc/design_review.rst (rows L1 to L9, T1 to
+T3), each with its command and corner.
 
 | row | bench.figure | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -99,10 +107,14 @@ requirements.txt):
 | command | what it does |
 |---|---|
 | `make typical` | the whole column with its sequencer at tt, 27 C, V_LOG 2.4, 2.7 and 3.0 V, 1 ms, dark to 1 uA; writes a record in runs/typical/ and doc/column_typical.png |
-| `make test` | pytest on the measurements, then `signoff run signoff/amilog.toml`, whole |
+| `make test` | draws the core, runs pytest on the measurements, then `signoff run` whole on each configuration in signoff/ (amilog.toml, core.toml) |
 
 `make testmode GAIN=4` runs the tester sequence alone at tt. `make sizing` writes the gm/ID
-tables to build/sizing/. CI (.ci/run) installs what is missing, calls `make test`, prints
+tables to build/sizing/. `make core` draws the gain stage, signs it off and runs the column's
+settling on its extraction. `make corners` and `make mismatch` run the typical run over corners
+(runs/crossings/crossings.toml adds the crossings of the ranges) or over mismatch samples
+(runs/mismatch/mismatch.toml) and write a record in runs/ and a PNG in doc/. `make crossings`
+runs each block's shortest bench at the crossing corners. CI (.ci/run) installs what is missing, calls `make test`, prints
 signoff/pending and its own wall time.
 
 ## Sign-off
@@ -111,9 +123,11 @@ The project needs `signoff`, the sign-off tool installed on this machine. Only i
 SIGNOFF PASS is signed off. While rows stand open on signoff/pending the run ends with SIGNOFF
 OPEN, and that list is the project's record of what is not yet met or not yet built.
 
-Every figure above comes from the schematic (every block as transistors on the kit's models,
-estimated wire loads, no layout yet). A figure of the model or of an extracted layout will say
-so when those exist.
+The figures of the table come from the schematic. In the current design the gain stage is
+drawn (layout/core.py, `make core`), checked by `signoff run signoff/core.toml` (DRC, LVS, its
+extraction and the row core_settling on the gain stage alone), and every column bench simulates
+its extraction while the other blocks stay schematics. A figure of the model will say so when the
+model exists.
 
 ## How the benches run
 
@@ -132,7 +146,10 @@ so when those exist.
 
 ## CI time
 
-One whole CI run on 8 cores took 2148 s. Seconds per bench are the sum of its runs' wall
+One whole CI run of 17be20a on 8 cores took 2148 s. Since then fpn runs two frames a sample,
+knee and column_typ run one process for each V_LOG side by side, and the linear test hold is a
+quarter as long, but the first CI run with the extracted core did not finish in 25 minutes (see
+above). Seconds per bench are the sum of its runs' wall
 times, which overlap because signoff runs them side by side; a sequenced bench counts both of
 its passes.
 

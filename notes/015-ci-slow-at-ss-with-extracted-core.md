@@ -15,3 +15,10 @@ Open. Next steps: save the gain stage's internal nodes of the slope deck at ss_c
 2.12 ms and find the node that moves (class-AB control, the filtered bias gates of the new
 amplifier and column sink, or the extracted coupling between X and VOUT), then compare the same
 window with `--schematic`.
+
+First look: the CI deck of the slope run at ss_cold, rerun from 0 to 2.1045 ms with every node
+saved from 2.1 ms, had 8,889 time points in the last microsecond. The nodes that change direction
+most often there are internal nodes of the extracted gain stage's devices and one level shifter's
+output stage, each moving by less than 2 mV (at most 1.6 mV, most under 1 mV). That looks like
+numerical chatter of small extracted nodes rather than a circuit oscillation; it is not yet
+shown which node starts it.

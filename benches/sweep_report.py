@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure import MeasureError, raw  # noqa: E402
-from measure.frames import frame_outputs  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure.frames import vlog_run_outputs  # noqa: E402
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")
@@ -28,14 +28,8 @@ if not runs:
 results = {}
 for folder in runs:
     name = os.path.basename(folder)
-    curves = []
     try:
-        for vlog in VLOGS:
-            path = os.path.join(folder, "vlog_" + f"{vlog:.1f}".replace(".", "v"), "column_typ.raw")
-            plot = raw.select(raw.read(path), "Transient")
-            curves.append(frame_outputs(plot["time"], plot["v(done)"], plot["v(vout)"], 0.6, 1 + FRAMES,
-                                        before=20e-9)[1:])
-        results[name] = curves
+        results[name] = vlog_run_outputs(folder, "column_typ", VLOGS, 1 + FRAMES)
     except (MeasureError, OSError) as error:
         results[name] = str(error)
 

@@ -1,13 +1,11 @@
 import datetime
-import glob
 import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure import raw  # noqa: E402
-from measure.frames import frame_outputs  # noqa: E402
+from measure.frames import vlog_run_outputs  # noqa: E402
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")
@@ -19,13 +17,7 @@ FRAMES = 1 + len(CURRENTS)
 
 out = sys.argv[1]
 folder = os.path.join(out, "spec", "column_typ", "tt")
-outputs = []
-for vlog in VLOGS:
-    path = os.path.join(folder, "vlog_" + f"{vlog:.1f}".replace(".", "v"), "column_typ.raw")
-    if not os.path.exists(path):
-        sys.exit(f"no column_typ run at V_LOG {vlog:.1f} V under {out}")
-    plot = raw.select(raw.read(path), "Transient")
-    outputs.append(frame_outputs(plot["time"], plot["v(done)"], plot["v(vout)"], 0.6, 1 + FRAMES, before=20e-9)[1:])
+outputs = vlog_run_outputs(folder, "column_typ", VLOGS, 1 + FRAMES)
 with open(os.path.join(folder, "command.log")) as handle:
     figures = [line.strip() for line in handle if " = " in line]
 

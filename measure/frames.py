@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 
 from . import MeasureError
@@ -33,3 +35,15 @@ def frame_outputs(t, done, vout, threshold, count, before=0.0):
     if edges.size != count:
         raise MeasureError(f"expected {count} frames, DONE fell {edges.size} times")
     return sample_at(t, vout, edges, before)
+
+
+def vlog_run_outputs(folder, bench, vlogs, count):
+    """Frame outputs after the settling frame of each per-V_LOG run (benches/cosim.py PARTS) in folder."""
+    from . import raw
+
+    outputs = []
+    for vlog in vlogs:
+        path = os.path.join(folder, "vlog_" + f"{vlog:.1f}".replace(".", "v"), f"{bench}.raw")
+        plot = raw.select(raw.read(path), "Transient")
+        outputs.append(frame_outputs(plot["time"], plot["v(done)"], plot["v(vout)"], 0.6, count, before=20e-9)[1:])
+    return outputs

@@ -65,26 +65,40 @@ IO 0 vout dc 0 ac 0
 set noaskquit
 set pm_worst = 360
 
-* case 0 is auto-zero at gain 4, cases 1 to 4 are transfer at gains 1 to 4
-foreach k 0 1 2 3 4
+* case 0 is auto-zero at gain 4, cases 1 to 4 are transfer at gains 1 to 4, cases 5 to 8 are the hold
+* between transfer and auto-zero (both open, X held by C_F alone) at gains 1 to 4, case 9 auto-zero at gain 1
+foreach k 0 1 2 3 4 5 6 7 8 9
   set name = g$k
+  let g = $k
   alterparam az_on=0
   alterparam xfer_on=1
   if $k = 0
     set name = az
     alterparam az_on=1
     alterparam xfer_on=0
+    let g = 4
+  end
+  if $k > 4 & $k < 9
+    let g = $k - 4
+    set name = hold_g$&g
+    alterparam xfer_on=0
+  end
+  if $k = 9
+    set name = az_g1
+    alterparam az_on=1
+    alterparam xfer_on=0
+    let g = 1
   end
   alterparam g1_on=0
   alterparam g2_on=0
   alterparam g3_on=0
-  if $k = 1
+  if g = 1
     alterparam g3_on=1
   end
-  if $k = 1 | $k = 2
+  if g = 1 | g = 2
     alterparam g2_on=1
   end
-  if $k > 0 & $k < 4
+  if g < 4
     alterparam g1_on=1
   end
   reset
@@ -116,6 +130,13 @@ foreach k 0 1 2 3 4
   let pm = 180 + ph_first
   if ph_last < ph_first
     let pm = 180 + ph_last
+  end
+  * the continuous phase can start a turn away from the usual one (X held by C_F alone in hold)
+  if pm > 180
+    let pm = pm - 360
+  end
+  if pm < -180
+    let pm = pm + 360
   end
   let ugf_mhz = ugf/1e6
   echo pm_{$name}_deg = $&pm

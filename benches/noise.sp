@@ -46,12 +46,25 @@ GDC xcol.x VOUT xcol.x VOUT 1n
 
 * AUTO-ZERO SAMPLE
 * The charge that stays on the summing node when AZ opens, over C_F: the C_F units behind their
-* group switches, the input gate against the tail, and the rest of X against ground. The X
-* capacitances come from the auto-zero operating point. A behavioural source adds no noise.
-.param c_tail=0 c_ground=0 c_unit=83.3f
+* group switches, and the rest of X. The rest of X's capacitance (input gates, switch junctions,
+* transfer dummies, extracted wiring) is measured, not summed from devices, because the gain stage
+* is simulated as extracted and its devices are renumbered. In the hold (AZ and XFER open), with
+* VOUT held by 1 F, a current at 100 MHz goes into X; less the current into the C_F units (from
+* their plate voltages), it gives the rest of X's capacitance. At 100 MHz the amplifier's gate
+* nodes, which a held output leaves free, carry a gain near 10, so their fF of extracted coupling
+* to X count as a few fF (at 1 MHz they read as -0.4 pF). The input gates' share is taken at the
+* tail's own motion with X, an approximation for the part against the tail. A unit of the kit's
+* capacitor outside the column gives C_F's unit at the corner. A behavioural source adds no noise;
+* the current probe carries no noise and no DC; RHOLD is 1e15 Ohm outside that one run.
+.param c_other=0 c_unit=83.3f rhold=1e15
+XCUNIT cunit 0 cap_cmim w=7.45u l=7.45u
+RCUNIT cunit 0 1
+IXPROBE 0 xcol.x dc 0 ac 0
+RHOLD VOUT vhold {rhold}
+CHOLD vhold 0 1
 BQAZ qaz 0 V = (3*(v(xcol.xgain.top0)-v(xcol.xgain.bottom0)) + (v(xcol.xgain.top1)-v(xcol.xgain.bottom1))
 + + 2*(v(xcol.xgain.top2)-v(xcol.xgain.bottom2)) + 6*(v(xcol.xgain.top3)-v(xcol.xgain.bottom3))) / 12
-+ + (c_ground*v(xcol.x) + c_tail*(v(xcol.x)-v(xcol.xgain.xota.tail))) / (12*c_unit)
++ + c_other*v(xcol.x) / (12*c_unit)
 
 .control
 set num_threads=1
@@ -67,46 +80,37 @@ noise v(xcol.xcds.st, xcol.xcds.sb) VPH dec 20 10 10g 1
 setplot noise1
 write noise_sample.raw all
 
-* AUTO-ZERO
+* CAPACITANCE OF X
+* hold, VOUT held at AC ground, current into X
 alterparam rs=0
 alterparam shs=0
 alterparam xs=0
+alterparam az=0
+alterparam rhold=1e-3
 reset
-op
-let c_unit = @c.xcol.xgain.xc0a.c1[capacitance]
-let c_tail = @n.xcol.xgain.xota.xm1.nsg13_hv_pmos[cgg]
-
-* transfer dummies, both plates on X and channels on
-let c_ground = @c.xcol.xgain.cw_x[capacitance]
-let c_ground = c_ground + @n.xcol.xgain.xmxfn.nsg13_hv_nmos[cgg] + @n.xcol.xgain.xmxfn.nsg13_hv_nmos[cjd] + @n.xcol.xgain.xmxfn.nsg13_hv_nmos[cjs]
-let c_ground = c_ground + @n.xcol.xgain.xmxfp.nsg13_hv_pmos[cgg] + @n.xcol.xgain.xmxfp.nsg13_hv_pmos[cjd] + @n.xcol.xgain.xmxfp.nsg13_hv_pmos[cjs]
-let c_ground = c_ground + @n.xcol.xgain.xmazd.nsg13_hv_nmos[cgg] + @n.xcol.xgain.xmazd.nsg13_hv_nmos[cjd] + @n.xcol.xgain.xmazd.nsg13_hv_nmos[cjs]
-
-* drains on X
-let c_ground = c_ground + @n.xcol.xgain.xmaz.nsg13_hv_nmos[cdd] + @n.xcol.xgain.xmaz.nsg13_hv_nmos[cgdol] + @n.xcol.xgain.xmaz.nsg13_hv_nmos[cjd]
-let c_ground = c_ground + @n.xcol.xgain.xmx0n.nsg13_hv_nmos[cdd] + @n.xcol.xgain.xmx0n.nsg13_hv_nmos[cgdol] + @n.xcol.xgain.xmx0n.nsg13_hv_nmos[cjd]
-let c_ground = c_ground + @n.xcol.xgain.xmx1n.nsg13_hv_nmos[cdd] + @n.xcol.xgain.xmx1n.nsg13_hv_nmos[cgdol] + @n.xcol.xgain.xmx1n.nsg13_hv_nmos[cjd]
-let c_ground = c_ground + @n.xcol.xgain.xmx2n.nsg13_hv_nmos[cdd] + @n.xcol.xgain.xmx2n.nsg13_hv_nmos[cgdol] + @n.xcol.xgain.xmx2n.nsg13_hv_nmos[cjd]
-let c_ground = c_ground + @n.xcol.xgain.xmx3n.nsg13_hv_nmos[cdd] + @n.xcol.xgain.xmx3n.nsg13_hv_nmos[cgdol] + @n.xcol.xgain.xmx3n.nsg13_hv_nmos[cjd]
-let c_ground = c_ground + @n.xcol.xgain.xmx0p.nsg13_hv_pmos[cdd] + @n.xcol.xgain.xmx0p.nsg13_hv_pmos[cgdol] + @n.xcol.xgain.xmx0p.nsg13_hv_pmos[cjd]
-let c_ground = c_ground + @n.xcol.xgain.xmx1p.nsg13_hv_pmos[cdd] + @n.xcol.xgain.xmx1p.nsg13_hv_pmos[cgdol] + @n.xcol.xgain.xmx1p.nsg13_hv_pmos[cjd]
-let c_ground = c_ground + @n.xcol.xgain.xmx2p.nsg13_hv_pmos[cdd] + @n.xcol.xgain.xmx2p.nsg13_hv_pmos[cgdol] + @n.xcol.xgain.xmx2p.nsg13_hv_pmos[cjd]
-let c_ground = c_ground + @n.xcol.xgain.xmx3p.nsg13_hv_pmos[cdd] + @n.xcol.xgain.xmx3p.nsg13_hv_pmos[cgdol] + @n.xcol.xgain.xmx3p.nsg13_hv_pmos[cjd]
-
-* sources on X, the open transfer gates of the cds
-let c_ground = c_ground + @n.xcol.xcds.xnts.nsg13_hv_nmos[css] + @n.xcol.xcds.xnts.nsg13_hv_nmos[cgsol] + @n.xcol.xcds.xnts.nsg13_hv_nmos[cjs]
-let c_ground = c_ground + @n.xcol.xcds.xpts.nsg13_hv_pmos[css] + @n.xcol.xcds.xpts.nsg13_hv_pmos[cgsol] + @n.xcol.xcds.xpts.nsg13_hv_pmos[cjs]
-let c_ground = c_ground + @n.xcol.xcds.xntr.nsg13_hv_nmos[css] + @n.xcol.xcds.xntr.nsg13_hv_nmos[cgsol] + @n.xcol.xcds.xntr.nsg13_hv_nmos[cjs]
-let c_ground = c_ground + @n.xcol.xcds.xptr.nsg13_hv_pmos[css] + @n.xcol.xcds.xptr.nsg13_hv_pmos[cgsol] + @n.xcol.xcds.xptr.nsg13_hv_pmos[cjs]
+alter ixprobe acmag=1
+ac lin 1 100meg 100meg
+let c_unit = @c.xcunit.c1[capacitance]
+let w = 2*pi*100e6
+let i_f = j(w) * c_unit * (3*(v(xcol.xgain.top0)-v(xcol.xgain.bottom0)) + (v(xcol.xgain.top1)-v(xcol.xgain.bottom1)) + 2*(v(xcol.xgain.top2)-v(xcol.xgain.bottom2)) + 6*(v(xcol.xgain.top3)-v(xcol.xgain.bottom3)))
+let yxx = (1 - i_f) / v(xcol.x)
+let c_other = imag(yxx) / w
+let c_x = c_other + 12*c_unit
+let g_x_us = real(yxx) * 1e6
+echo g_x_us = $&g_x_us
+alter ixprobe acmag=0
+alterparam rhold=1e15
 let c_unit_ff = c_unit * 1e15
+let c_x_ff = c_x * 1e15
+let c_other_ff = c_other * 1e15
 echo c_unit_ff = $&c_unit_ff
-let c_tail_ff = c_tail * 1e15
-let c_ground_ff = c_ground * 1e15
-echo c_x_tail_ff = $&c_tail_ff
-echo c_x_ground_ff = $&c_ground_ff
+echo c_x_ff = $&c_x_ff
+echo c_x_other_ff = $&c_other_ff
 alterparam c_unit = $&c_unit
-alterparam c_tail = $&c_tail
-alterparam c_ground = $&c_ground
+alterparam c_other = $&c_other
+
+* AUTO-ZERO
+alterparam az=1
 reset
 noise v(qaz) VPH dec 20 10 10g 1
 setplot noise3

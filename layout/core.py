@@ -42,10 +42,6 @@ OTA = {
     "XMABN": ("n", "gate_p", "class_n", "gate_n", "VSS", 4, 0.45, 1),
     "XMPO": ("p", "OUT", "gate_p", "VDD", "VDD", 96, 0.4, 24),
     "XMNO": ("n", "OUT", "gate_n", "VSS", "VSS", 24, 0.45, 24),
-    "XRZPN": ("n", "miller_p", "VDD", "OUT", "VSS", 3, 0.45, 1),
-    "XRZPP": ("p", "miller_p", "VSS", "OUT", "VDD", 6, 0.4, 1),
-    "XRZNN": ("n", "miller_n", "VDD", "OUT", "VSS", 3, 0.45, 1),
-    "XRZNP": ("p", "miller_n", "VSS", "OUT", "VDD", 6, 0.4, 1),
 }
 DEVICES = {name: (t, *[OTA_PORTS.get(net, net) for net in nets], w, l, ng)
            for name, (t, *nets, w, l, ng) in OTA.items()}
@@ -69,7 +65,7 @@ for k in range(4):
 CAPS = [{"XCBN": ("cascode_n", "VSS", 25.8), "XCBP": ("VDD", "cascode_p", 25.8), "XCBS": ("sink_n", "VSS", 25.8),
          "XCBI": ("IB", "VSS", 25.8), "XCBB": ("VDD", "bias_p", 25.8)},
         {"XCQN": ("class_n", "VSS", 25.8), "XCQP": ("VDD", "class_p", 25.8),
-         "XCMP": ("top_r", "miller_p", 23.8), "XCMN": ("fold_r", "miller_n", 23.8)}]
+         "XCMP": ("top_r", "VOUT", 27.5), "XCMN": ("fold_r", "VOUT", 27.5)}]
 UNIT = 7.45
 
 # PLACEMENT
@@ -80,9 +76,9 @@ SWITCHES_N = ["XMNO", "XMAZ", "XMAZD", "XMXFN"] + [f"{d}{k}{s}" for k in range(4
 SWITCHES_P = ["XMPO", "XMXFP"] + [f"{d}{k}P" for k in range(4) for d in ("XMX", "XMO")]
 ROWS = [
     ("n", "VSS", ["XMB0", "XMB1", "XMB5", "XMQP3", "XMBS", "XM3", "XM4"]),
-    ("n", "VSS", ["XMB6", "XMB7", "XMQN1", "XMQN2", "XM5", "XM6", "XMABN", "XRZPN", "XRZNN"]),
+    ("n", "VSS", ["XMB6", "XMB7", "XMQN1", "XMQN2", "XM5", "XM6", "XMABN"]),
     ("p", "VDD", ["XMB2", "XMB8", "XMB9", "XMQN3", "XMT", "XMB3", "XMB4", "XMQP1", "XMQP2"]),
-    ("p", "VDD", ["XM7", "XM8", "XM9", "XM10", "XMABP", "XRZPP", "XRZNP"]),
+    ("p", "VDD", ["XM7", "XM8", "XM9", "XM10", "XMABP"]),
     ("p", "tail", PAIR),
     ("n", "VSS", SWITCHES_N),
     ("p", "VDD", SWITCHES_P),

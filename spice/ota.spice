@@ -54,13 +54,11 @@ XMPO   OUT      gate_p   VDD      VDD  sg13_hv_pmos w=96u l=0.4u ng=24    $ abou
 XMNO   OUT      gate_n   VSS      VSS  sg13_hv_nmos w=24u l=0.45u ng=24   $ same current, gm/ID 10
 
 * MILLER COMPENSATION
-XCMP   top_r    miller_p cap_cmim w=23.8u l=23.8u                         $ 0.85 pF, about 90 MHz in auto-zero, the bandwidth that the noise and settling share
-* The nulling resistors are transmission gates: the kit's poly resistor model returned nan in long
-* column transients. They give 0.5 kOhm near V_CM and up to 1.5 kOhm at the top of the swing.
-XRZPN  miller_p VDD      OUT      VSS  sg13_hv_nmos w=3u l=0.45u ng=1     $ nulling resistor, adds phase in unity feedback
-XRZPP  miller_p VSS      OUT      VDD  sg13_hv_pmos w=6u l=0.4u ng=1      $ pmos half, flattens the resistance over the swing
-XCMN   fold_r   miller_n cap_cmim w=23.8u l=23.8u                         $ 0.85 pF
-XRZNN  miller_n VDD      OUT      VSS  sg13_hv_nmos w=3u l=0.45u ng=1     $ as XRZPN
-XRZNP  miller_n VSS      OUT      VDD  sg13_hv_pmos w=6u l=0.4u ng=1      $ as XRZPP
+XCMP   top_r    OUT      cap_cmim w=27.5u l=27.5u                         $ 1.13 pF, about 67 MHz in auto-zero at ff_hot, 66 deg there; settling pays (225 ns at ss_hot)
+XCMN   fold_r   OUT      cap_cmim w=27.5u l=27.5u                         $ 1.13 pF, as XCMP
+* No nulling resistor: the capacitors feed the cascodes' sources, so there is no right-half-plane zero
+* to cancel. A series resistor put the capacitors' corner near 60 MHz and left the local loop through
+* the cascode and the output device with almost no damping: it rang at 150 to 280 MHz in the hold
+* between transfer and auto-zero and oscillated at ss_cold (notes/016).
 
 .ends ota

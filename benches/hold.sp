@@ -2,11 +2,12 @@ AMILOG gain stage in the hold between transfer and auto-zero, ringing after an o
 
 * Between the transfer and the next auto-zero both switches are open and C_F alone closes the loop,
 * nearly in unity feedback. The small-signal loop bench probes the loop through X; this bench also
-* sees the local loops inside the amplifier (cascode compensation and output stage). The output is
-* stepped by a charge taken from X (0.7 pC at gain 1), as the transfer leaves it, to levels across the
-* output range, and the ringing left 40 ns after the step is printed as a share of the step.
+* sees the local loops inside the amplifier (cascode compensation and output stage). A charge taken
+* from X sets the output level, as the transfer leaves it, and a second, 50 mV step 300 ns later
+* is small enough not to slew, so the ring left 20 ns after it shows the damping rather than the
+* slew. Below about 0.12 damping ratio it reads over 1% of the step.
 
-.param g0_on=1 g1_on=1 g2_on=1 g3_on=1 ik=70u
+.param g0_on=1 g1_on=1 g2_on=1 g3_on=1 ik=70u ik_small=5u
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}
@@ -47,9 +48,10 @@ XCDS col x vcm vw vrw 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 cds
 XGAIN x vcm vout az azb 0 vdd g0 g1 g2 g3 g0b g1b g2b g3b ib_ota vdd 0 gainstage
 CADC vout 0 2p
 
-* OUTPUT STEP
+* OUTPUT STEPS
 * A charge of ik * 10 ns taken from X at 1.2 us moves the output by that charge over C_F.
 IK x 0 PULSE(0 {ik} 1.2u 1n 1n 10n 1)
+IKS x 0 PULSE(0 {ik_small} 1.5u 1n 1n 10n 1)
 
 * The open cds plates float at DC, as in the loop bench.
 .options rshunt=1e12
@@ -57,7 +59,7 @@ IK x 0 PULSE(0 {ik} 1.2u 1n 1n 10n 1)
 .control
 set noaskquit
 set worst = 0
-* gain 1 (C_F 1 pF) and gain 4 (0.25 pF), each stepped down by 0.45 V and up by 0.7 and 1.3 V
+* gain 1 (C_F 1 pF) and gain 4 (0.25 pF), at V_CM - 0.45 V, V_CM + 0.7 V and V_CM + 1.6 V
 foreach k 0 1 2 3 4 5
   if $k < 3
     set name = g1
@@ -78,21 +80,24 @@ foreach k 0 1 2 3 4 5
     let dv = 0.7
   end
   if m = 2
-    let dv = 1.3
+    let dv = 1.6
   end
   let ikv = dv * $cf / 10e-9
+  let iksv = 0.05 * $cf / 10e-9
   alterparam ik = $&ikv
+  alterparam ik_small = $&iksv
   reset
   save v(vout)
-  tran 0.1n 1.7u 0.9u 0.2n
-  meas tran v_before find v(vout) at=1.19u
-  meas tran v_after avg v(vout) from=1.55u to=1.7u
+  tran 0.1n 1.75u 0.9u 1n
+  meas tran v_level find v(vout) at=1.49u
+  meas tran v_after avg v(vout) from=1.65u to=1.75u
   let error = abs(v(vout) - v_after)
-  meas tran ring max error from=1.252u to=1.7u
-  let step = abs(v_after - v_before)
+  meas tran ring max error from=1.532u to=1.75u
+  let step = abs(v_after - v_level)
   let ring_pct = 100 * ring / step
-  let level = v_after
-  echo hold_{$name}_{$k}_level_v = $&level
+  let step_mv = step * 1e3
+  echo hold_{$name}_{$k}_level_v = $&v_level
+  echo hold_{$name}_{$k}_step_mv = $&step_mv
   echo hold_{$name}_{$k}_ring_pct = $&ring_pct
   if ring_pct > $worst
     set worst = $&ring_pct

@@ -1,7 +1,9 @@
 AMILOG test input loop gain and V_CM buffer response
 
 .param dec0=1 dec1=1 step=0 cpin=15p kick_v=1
-.option abstol=1e-16  ; the default 1 pA would swamp the 20 pA node current
+* The default abstol of 1 pA would swamp the 20 pA node current. 1e-16 held the time step near
+* 0.2 ns with the pad cell on the pin, so the pin step never finished (notes/072).
+.option abstol=1e-14
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}
@@ -44,7 +46,9 @@ VTL tline_in tline dc 0
 * Rows 1 to 15 are held in reset with their test switches off.
 VRSTB rstb_drive 0 {vdd}
 RRSTB rstb_drive rstb 1k
-XP0 ph vrst vlog col rstb 0 tstg tline vdd 0 pixel
+* VP0 reads the current that row 0 draws from PH through its test switch onto the line
+XP0 ph vrst vlog col rstb 0 tstg tline_p0 vdd 0 pixel
+VP0 tline_p0 tline dc 0
 CPD ph 0 10f  ; photodiode
 XP1 ph1 vrst vlog col 0 0 0 tline vdd 0 pixel
 XP2 ph2 vrst vlog col 0 0 0 tline vdd 0 pixel
@@ -126,26 +130,41 @@ echo testin_pm_deg = $pm_worst
 
 * PIN TIME CONSTANT
 * A 10% step of the lowest pin current (20 nA, node current 20 pA) at 0.2 ms with 15 pF. tau is the
-* time that the current onto the line takes to reach 63.2% of its step. At 20 nA the pin settles in
-* tens of microseconds, so 0.6 ms after the step shows the final current.
+* time that the current drawn from PH takes to reach 63.2% of its step, so the line's own capacitance
+* counts; the current that testin passes onto the line is printed beside it. The final current is
+* taken 1.9 ms after the step, more than six times the row's limit.
 alterparam dec0 = 1
 alterparam dec1 = 1
 alterparam step = 2n
 alterparam cpin = 15p
 reset
-tran 0.5u 0.8m
-meas tran i_before avg i(vtl) from=0.15m to=0.2m
-meas tran i_after avg i(vtl) from=0.75m to=0.8m
+tran 0.5u 2.2m
+* drawn from PH
+meas tran i_before avg i(vp0) from=0.15m to=0.2m
+meas tran i_after avg i(vp0) from=2.1m to=2.2m
 let i_63 = i_before + 0.632 * (i_after - i_before)
 let t_63 = -1
-meas tran t_63 when i(vtl)=i_63 cross=1 td=0.2m
+meas tran t_63 when i(vp0)=i_63 cross=1 td=0.2m
 if t_63 < 0
-  echo Error: the line current never reached 63% of its step
+  echo Error: the current of vp0 never reached 63% of its step
   set fail = 1
 end
 let tau_ms = (t_63 - 0.20005m) * 1e3
 let step_pa = abs(i_after - i_before) * 1e12
+
+* passed onto the line
+meas tran i_before avg i(vtl) from=0.15m to=0.2m
+meas tran i_after avg i(vtl) from=2.1m to=2.2m
+let i_63 = i_before + 0.632 * (i_after - i_before)
+let t_63 = -1
+meas tran t_63 when i(vtl)=i_63 cross=1 td=0.2m
+if t_63 < 0
+  echo Error: the current of vtl never reached 63% of its step
+  set fail = 1
+end
+let tau_line_ms = (t_63 - 0.20005m) * 1e3
 echo tau_pin_ms = $&tau_ms
+echo tau_line_ms = $&tau_line_ms
 echo tau_step_pa = $&step_pa
 
 * V_CM BUFFER

@@ -1,8 +1,8 @@
 AMILOG gain stage settling at gain 4 into 2 pF for a full-scale step
 
-* The reset level sits 0.4 V above the signal level, so gain 4 takes the output from V_CM to V_CM + 1.6 V,
-* the top of the output range at a 3.0 V supply.
-.param v_signal=1.5 v_reset=1.9
+* The reset level sits 0.465 V above the signal level. The stage's gain at setting 4 is near 3.75, so
+* the output goes from V_CM to V_CM + 1.74 V, the top of the output range at a 3.0 V supply.
+.param v_signal=1.5 v_reset=1.965
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}

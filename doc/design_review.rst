@@ -192,8 +192,8 @@ come from ``signoff sim signoff/amilog.toml BENCH --corner C`` as named in each 
        C_F units and X over C_F, and the bench prints each phase's roll-off and fails below 20 dB
        (notes/060-chain-noise.md).
      - noise bench on the schematic: 295.3, 284.3, 318.3, 312.0 uV at tt, ss_cold, ss_hot,
-       ff_hot; roll-off 38 to 98 dB. chain_noise met on the schematic; on the extracted core (CI)
-       not yet shown.
+       ff_hot; roll-off 38 to 98 dB. On the extracted core, with the amplifier of L10 and the X
+       capacitance of L11: 263.6, 246.2, 272.2, 285.9 uV, met.
    * - L1c
      - The plan weighted the amplifier's noise below 100 kHz as cancelled by the auto-zero. It is
        not cancelled: the auto-zero resets C_F and stores no offset, so the amplifier's offset
@@ -214,8 +214,8 @@ come from ``signoff sim signoff/amilog.toml BENCH --corner C`` as named in each 
        VRST/7, so the window follows the supply while V_CM stays put
        (notes/071-test-window-follows-supply.md). A decade outside the output range makes the
        testmode bench exit without a slope.
-     - testmode bench, every corner (CI): testmode_window and testmode_slope. At tt (extracted
-       core): window margin 337.2 mV, slope error 0.573%.
+     - testmode bench, every corner (CI): testmode_window and testmode_slope, met at tt,
+       ss_cold, ss_hot and ff_hot after T3 (extracted core; figures in T3).
    * - L3
      - fpn.vout_log_mv subtracted each sample's own dark output, a per-pixel dark-frame
        correction that takes out most of the load threshold mismatch.
@@ -289,6 +289,39 @@ come from ``signoff sim signoff/amilog.toml BENCH --corner C`` as named in each 
        (notes/014-startup-with-pad-cell.md).
      - startup bench, every corner (CI). At tt 9.81 us, 539 uA, V_CM 0.852 V, VOUT 0.9 mV
        from V_CM.
+   * - L10
+     - Found by the CI run of the drawn core, whose slope and knee runs at ss_cold and ss_hot
+       crawled (5710 s in all): in the hold between transfer and auto-zero (both open, C_F alone
+       in feedback) the gain stage oscillated at 256 MHz, 1.5 V peak to peak at VOUT, from an
+       output of 1.63 V at gain 1 at ss_cold, and went on at 300 MHz through the next auto-zero.
+       The series transmission gates of the compensation (0.5 to 1.5 kOhm) left the inner loop
+       through the cascode and the output device with a damping ratio of 0.02. The loop bench,
+       which probes the loop through X, read 86 to 89 deg for every phase.
+     - high
+     - Compensation capacitors from the output straight to the cascode sources, 1.13 pF in place
+       of 0.85 pF (notes/016-hold-oscillation.md). The unity-feedback bandwidth falls to 64 MHz at
+       tt and 50 MHz at ss_hot, below the 100 and 80 MHz of the plan's amplifier budget; settling
+       and noise, which that budget served, stay met. A new bench, hold, steps the output in the
+       hold and prints the ringing left after 40 ns (row hold_ringing, at most 1%); the loop
+       bench adds the hold at gains 1 to 4 and the auto-zero at gain 1.
+     - hold bench (extracted core, 50 mV step at three levels, gains 1 and 4): 0.237, 0.262,
+       0.324, 0.274% at tt, ss_cold, ss_hot, ff_hot; the amplifier before the fix read 92.8% at
+       ss_cold. loop: 71.3, 72.7, 72.0, 66.6 deg at tt, ss_cold, ss_hot, ff_hot; 65.8 deg at ff
+       3.0 V 70 C. settle: 177.4, 194.3, 227.2, 166.5 ns (ss_hot with the full-scale step of G2).
+       Slope run at ss_cold 214 s in place of hours. Commands: ``signoff sim
+       signoff/amilog.toml BENCH --corner C``.
+   * - L11
+     - The noise bench summed X's capacitance from device parameters inside the gain stage,
+       which the extracted netlist renumbers, so it gave no figure on the drawn core (chain_noise
+       not measured in the CI run of 26a97e2).
+     - high
+     - The bench measures the rest of X's capacitance in the hold with VOUT held by 1 F: a
+       current at 100 MHz into X, less the current into the C_F units from their plate voltages.
+       At 1 MHz the same method read -0.4 pF on the extraction, because the amplifier's gate nodes,
+       free while the output is held, have a gain near 1000 there and couple to X by 0.4 fF of
+       wiring; at 100 MHz that gain is near 10.
+     - noise bench (extracted core): X other than C_F 278 fF (192 fF on the schematic) at tt;
+       chain noise 263.6, 246.2, 272.2, 285.9 uV at tt, ss_cold, ss_hot, ff_hot, met.
 
 Review of the changed test input
 --------------------------------
@@ -317,9 +350,10 @@ so that corner was not checked by the review.
        26 us (tt). The reviewer's transients show the line settled at the end of the linear
        hold: 20.56 pA against 20.50 pA at tt, 20.34 against 20.21 pA at ss 70 C.
      - low
-     - Read the pixel-side current (a 0 V source in the read pixel's test branch) in loop_aux.
-       Open.
-     - loop_aux step run at ss_hot, once the bench reads the pixel side.
+     - loop_aux reads the current that row 0 draws from PH (a 0 V source in its test line
+       connection), waits 2 ms after the step, and prints the line-side figure beside it.
+     - loop_aux, every corner (CI): tau_pin 0.224, 0.206, 0.254, 0.258 ms at tt, ss_cold,
+       ss_hot, ff_hot (limit 0.3 ms); the line side reads 0.026 ms at tt. Met.
    * - T2
      - loop_aux reads the margin from Z_pin/Z_testin, not from the loop gain. At 20 nA the
        difference is small (pin term near 7 kHz against a crossover of 0.78 to 0.88 MHz: 61.4
@@ -334,6 +368,58 @@ so that corner was not checked by the review.
        4 the three decades span about 2.1 V of a 2.3 V output range (hand, follower gain 0.8
        assumed), leaving about 0.2 V for the window and offsets.
      - medium
-     - The window margin is printed and held to zero or more at every corner. Open until the
-       testmode bench shows it.
-     - testmode bench at ss_hot (CI), testmode_window.
+     - Confirmed by the testmode bench: the 20 nA decade clipped by 31.9 mV at ss_hot, with the
+       low margin at 139.5 mV. The replica stack's current was raised by a third (XMD5 1.33 um),
+       which moves every decade down by about 0.12 decade of the output slope
+       (runs/attempts/testmode_window.md).
+     - testmode bench, every corner (CI): window margin 249.5, 245.0, 43.3, 249.7 mV at tt,
+       ss_cold, ss_hot, ff_hot; slope error at most 0.771%, linear error at most 2.32%. Met; the
+       43 mV at ss_hot is thin and no mismatch run of the test mode exists.
+
+Review of the changed gain stage
+--------------------------------
+
+The amplifier's compensation of L10 (capacitors straight to the cascode sources, 1.13 pF) was
+reviewed afresh, from the specification and the changed design alone (ota, gainstage, cds, the
+core's layout script and the loop, hold, settle and noise benches). The reviewer ran the loop,
+hold, settle and noise benches at some of the four corners, the loop bench at the crossings, and
+its own decks: the loop at output levels from 0.05 to 2.95 V at ff_hot, hold steps to 2.55 V at
+ss_cold, hold then auto-zero from 2.55 and 0.35 V, and the auto-zero charge on X from the switch
+current at tt. It found no binding row failed. It did not check noise at ss_cold, mismatch
+samples, the whole column or start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure, status
+   * - G1
+     - The first hold bench stepped the output by up to 1.3 V and read the ring 40 ns after the
+       step began. At ss_cold and gain 1 the output slews at about 34 V/us and enters the 1% band
+       38 ns after the step, so the figure was set by slewing, and a 310 MHz ring passed the
+       limit up to a Q of about 14 (a local margin near 4 deg).
+     - medium
+     - The bench sets the level with the large step and reads a second, 50 mV step 300 ns later,
+       which does not slew, 20 ns after it ends. Levels V_CM - 0.45, + 0.7 and + 1.6 V, which
+       reaches 2.48 V at ss_cold (range top 2.6 V). Below a damping ratio of about 0.12 it reads
+       over 1%.
+     - hold bench, every corner (CI): 0.262% at ss_cold; the amplifier with the nulling
+       resistors read 92.8% there. Met.
+   * - G2
+     - The settle bench stepped the input by 0.4 V, so at ss_hot (gain 3.72 at setting 4, V_CM
+       0.88 V) the output moved 1.487 V, short of the 1.74 V that the range allows.
+     - low
+     - Input step 0.465 V (reset level 1.965 V).
+     - settle bench, every corner (CI): 227.2 ns at ss_hot. Met.
+   * - G3
+     - The stage's gain at setting 4 is 3.72 at ss_hot (1.487 V for 0.4 V), 7% low. The extracted
+       coupling of X to VOUT (1.7 fF) and to the C_F plates (at most 20 fF, top0) does not
+       explain it; the cause is not found.
+     - low
+     - No change yet. The log slope's limits are wide, and the model is to take the measured
+       gain. Open.
+     - make mismatch (gain bench, gain error at gains 1 to 4), not yet recorded.

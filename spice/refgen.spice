@@ -22,14 +22,14 @@ XCDEC VCM VSS cap_cmim w=40u l=40u  ; 2.4 pF holds V_CM while the follower takes
 * follow the output range, whose top moves with VDD. A weak-inversion pmos pair compares VDD/7 with
 * VRST/7 and steers its tail away from the stack as VDD climbs above VRST. The stack turns the current
 * ratio back into volts with the same U_T, so the shift, about twice the pair's input difference,
-* does not move with temperature. At VDD = 3.0 V the stack sits at the pixel's level for about 50 pA.
+* does not move with temperature. At VDD = 3.0 V the stack sits at the pixel's level for about 65 pA.
 XMD1 PD1 IB VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1  ; 250 nA
 XMD2 PD1 PD1 VDD VDD sg13_hv_pmos w=20u l=4u ng=2
 XMD3 TS PD1 VDD VDD sg13_hv_pmos w=2.4u l=4u ng=1  ; 30 nA pair tail
 XMWA ND3 VA TS TS sg13_hv_pmos w=10u l=2u ng=1  ; pair, own well, weak inversion at 30 nA
 XMWB VSS VB TS TS sg13_hv_pmos w=10u l=2u ng=1
 XMD4 ND3 ND3 VSS VSS sg13_hv_nmos w=18u l=4u ng=2
-XMD5 PHR ND3 VSS VSS sg13_hv_nmos w=1u l=4u ng=1  ; an 18th of XMWA's current into the stack
+XMD5 PHR ND3 VSS VSS sg13_hv_nmos w=1.33u l=4u ng=1  ; a 13.5th of XMWA's current into the stack, centres the decades in the output range at ss_hot
 XMLA XLR XLR VLOG VLOG sg13_hv_pmos w=20u l=2u ng=2  ; pixel load times ten, own well
 XMLB PHR PHR XLR XLR sg13_hv_pmos w=20u l=2u ng=2
 

@@ -22,7 +22,7 @@ Fix: the capacitors go straight from the output to the cascodes' sources (no rig
 zero to cancel there), and grow from 0.85 to 1.13 pF for main-loop phase margin at the fast
 corner. Figures (extracted core): loop 66.6 deg at ff_hot, 65.8 at ff_hot_3v0; settling 224.8 ns
 at ss_hot (`signoff sim signoff/amilog.toml settle --corner ss_hot`); the slope run takes about
-150 s at tt, ss_hot and ff_hot. A new bench, hold, steps the output in the hold at gains 1 and
-4 and prints the ringing left after 40 ns (row hold_ringing, at most 1%); at ss_cold it reads
-0.22% on the new amplifier. The loop bench also prints the hold at gains 1 to 4 and the
-auto-zero at gain 1.
+150 s at tt, ss_hot and ff_hot. A new bench, hold, sets the output in the hold at three levels
+at gains 1 and 4, then steps it by 50 mV and prints the ring left 20 ns after that step (row
+hold_ringing, at most 1%). It reads 0.26% at ss_cold on the new amplifier and 92.8% on the old
+one. The loop bench also prints the hold at gains 1 to 4 and the auto-zero at gain 1.

@@ -3,9 +3,11 @@
 What failed: loop_aux at tt with the kit's pad cell on the pin ran out of signoff's 30 minutes.
 The loop-gain part had finished (phase margin 61.4 deg at 20 nA and 12 pF, 98 deg at 20 uA).
 
-Cause: not found yet. The pin time constant alone, in an own deck of testin, bias and the tester
-on the pad cell (no pixels, no refgen), ran in well under two minutes and gave 25 us at tt. The
-stall lies in one of the bench's later transients (the 4 ms step with sixteen pixels, or the V_CM
-kick at 0.1 ns steps), with the pad cell's resistors warning that they leave their voltage range.
+Cause: the bench's `.option abstol=1e-16`, set so that the default 1 pA would not swamp the 20 pA
+node current. With sixteen pixels and the pad cell it held the time step near 0.2 ns: 2 us of the
+pin-step transient took 4 minutes 15 seconds at tt. With abstol 1e-14, as the column benches use,
+the same 2 us took 1.6 seconds, and 1e-14 A is still 0.5% of the 2 pA node step.
 
-Fix: open.
+Fix: abstol 1e-14. The whole bench now runs in 3.3 minutes at tt (`signoff sim
+signoff/amilog.toml loop_aux --corner tt`), and about 8.5 minutes at the other corners while the
+machine was shared.

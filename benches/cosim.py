@@ -13,7 +13,9 @@ parallel, each in its own folder (vlog_2v4 and so on). The frames at one V_LOG d
 those at another, and one long run would set the time of the whole CI.
 
 A run that stops with "timestep too small" is run again with a slightly different relative
-tolerance, at most twice, and every attempt keeps its deck and log (notes/011).
+tolerance, at most twice, and every attempt keeps its deck and log (notes/011). A run whose
+operating point still fails gets a last try with 1e15 Ohm from every node to ground, about 3 fA
+at 3 V, or 0.3 mV on the photodiode node over a 1 ms frame (notes/017).
 
 Usage: python3 benches/cosim.py BENCH, as a signoff command bench.
 """
@@ -35,6 +37,7 @@ FAILURES = re.compile(r"^(Error|ERROR)|Timestep too small|time reversal|simulati
                       re.MULTILINE)
 STALL = re.compile(r"Timestep too small")
 RETRY_RELTOL = ["8e-5", "1.25e-4"]  # after the header's 1e-4
+LAST_RETRY = ".option rshunt=1e15"
 STEP = 1e-3  # V, a driver sample that moves less than this from the straight line is dropped
 PARTS = {"knee": ["2.4", "3.0"], "column_typ": ["2.4", "2.7", "3.0"]}
 
@@ -88,7 +91,7 @@ def deck(bench, folder, stage, name, option="", vlog=None):
 
 def simulate(bench, folder, stage, name, vlog=None):
     """Run one pass; a stalled run is retried with another relative tolerance."""
-    options = [""] + [f".option reltol={value}" for value in RETRY_RELTOL]
+    options = [""] + [f".option reltol={value}" for value in RETRY_RELTOL] + [LAST_RETRY]
     for attempt, option in enumerate(options):
         label = name if attempt == 0 else f"{name}_retry{attempt}"
         path = deck(bench, folder, stage, label, option, vlog)

@@ -29,7 +29,7 @@ for index, vlog in enumerate(VLOGS):
     axes.axhline(frames[0], color=axes.lines[-1].get_color(), linestyle=":", linewidth=0.8)
 axes.set_xlabel("photocurrent (A)")
 axes.set_ylabel("VOUT after CDS, gain 1 (V)")
-axes.set_title("Column at tt, 27 C, 1 ms (schematic); dotted: dark", fontsize=9)
+axes.set_title("Column at tt, 27 C, 1 ms (extracted core); dotted: dark", fontsize=9)
 axes.grid(True, which="both", linewidth=0.3)
 axes.legend(fontsize=8)
 figure.tight_layout()
@@ -44,7 +44,7 @@ with open(name, "w") as handle:
     handle.write(f"# make typical, {stamp}\n\n")
     handle.write("Written by benches/typical_report.py from the run folder.\n\n")
     handle.write("Command: `make typical` (signoff sim signoff/amilog.toml column_typ --corner tt). "
-                 "Source: schematic, tt, 27 C, 3.3 V, TINT 1 (1.024 ms), gain 1.\n\n")
+                 "Source: the column with the extracted gain stage, tt, 27 C, 3.3 V, TINT 1 (1.024 ms), gain 1.\n\n")
     handle.write("| photocurrent | " + " | ".join(f"V_LOG {v:.1f} V" for v in VLOGS) + " |\n")
     handle.write("|---|" + "---|" * len(VLOGS) + "\n")
     rows = [("dark", 0)] + [(f"{c:.0e} A", i + 1) for i, c in enumerate(CURRENTS)]

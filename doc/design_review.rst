@@ -3,13 +3,15 @@ Design review
 
 We reviewed the first version of "AMILOG column architecture" by reading and hand analysis,
 before any circuit existed (cases R1 to R10). A second reading of that document added cases S1
-to S5. Cases C1 to C3 are changes that the schematic runs forced on it. Every figure below comes
-from the schematic, from ``signoff run signoff/amilog.toml`` of 2026-12-23 as CI ran it on a clean clone
-(commit 17be20a), at the corner named. Severity is high where a binding row fails at some corner, and
-medium where a row or a required function is at risk. The status says whether the row that
-covers the case is met in that run, or stands on signoff/pending. Rows R1 to C3 keep the figures
-of that run. The cases L1 to L9 come from a review of the landed column and the cases T1 onward
-from a fresh review of the changed test input; their figures name their own runs.
+to S5. Cases C1 to C3 are changes that the schematic runs forced on it. The figures of rows R1
+to C3 come from the schematic, from ``signoff run signoff/amilog.toml`` of 2026-12-23 as CI ran it
+on a clean clone (commit 17be20a), at the corner named. Severity is high where a binding row fails
+at some corner, and medium where a row or a required function is at risk. The status says whether
+the row that covers the case is met in that run, or stands on signoff/pending. The cases L1 to L11 come from a review of the landed column and the runs that
+followed it, the cases T1 onward from a fresh review of the changed test input, and G1 onward from
+a fresh review of the changed gain stage. Their figures name their own runs; a figure marked (CI)
+comes from ``.ci/run`` on a clean clone of commit a570a69 (2117 s), on the column with the
+extracted gain stage.
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +324,27 @@ come from ``signoff sim signoff/amilog.toml BENCH --corner C`` as named in each 
        wiring; at 100 MHz that gain is near 10.
      - noise bench (extracted core): X other than C_F 278 fF (192 fF on the schematic) at tt;
        chain noise 263.6, 246.2, 272.2, 285.9 uV at tt, ss_cold, ss_hot, ff_hot, met.
+   * - L12
+     - In the CI run of a570a69 the column bench gave no figure at ss_cold: the column's first
+       operating point did not converge once the window replica's current was raised (T3), and
+       the retries with other relative tolerances failed the same way. The operating point at
+       ss_cold was already marginal before (gmin and source stepping failed, and ngspice went on
+       from a transient start).
+     - medium
+     - benches/cosim.py gives a run whose operating point still fails a last try with 1e15 Ohm
+       from every node to ground, about 3 fA at 3 V (notes/017-column-operating-point-at-ss-cold.md).
+     - ``signoff sim signoff/amilog.toml column --corner ss_cold``: 137.1 mV after the last
+       retry, met. Not yet in a CI run.
+   * - L13
+     - ``make crossings`` (readout, loop, settle, hold, loop_aux, noise, ls and startup at ff 3.0 V
+       70 C, ff 3.6 V 0 C, ss with bcs passives and ff with wcs passives) met every row but three:
+       hold_ringing reads 1.09% at ff 3.0 V 70 C at gain 1 at every level (0.27% at gain 4),
+       testin_stability 59.7 deg at ss_cold_bcs (20 nA, 12 pF), and the noise bench's operating
+       point does not converge at ff 3.6 V 0 C.
+     - medium
+     - Open, on signoff/pending (crossings). The gain-1 figure at ff 3.0 V does not change with
+       the level, so a slow tail rather than a local ring is the first suspect; not yet examined.
+     - runs/crossings/20261223-1910.log (``make crossings``).
 
 Review of the changed test input
 --------------------------------
@@ -375,6 +398,16 @@ so that corner was not checked by the review.
      - testmode bench, every corner (CI): window margin 249.5, 245.0, 43.3, 249.7 mV at tt,
        ss_cold, ss_hot, ff_hot; slope error at most 0.771%, linear error at most 2.32%. Met; the
        43 mV at ss_hot is thin and no mismatch run of the test mode exists.
+   * - T4
+     - Found by reading refgen for its size comments: the window replica's row selects (5 um at
+       15 uA) were sized as five of the pixel's old 1 um device. Since L6 the pixel's is 8 um, so
+       each replica drops 15 to 31 mV more than five pixels' would (tt to ss_cold, hand, from the
+       pixel's drops at 1 and 8 um).
+     - low
+     - No change. Both replicas (from PHR and from VRST) carry the same current through equal
+       devices, so their drops cancel in the window to first order, and the testmode bench's
+       margins are measured with them.
+     - testmode bench, every corner (CI), testmode_window.
 
 Review of the changed gain stage
 --------------------------------

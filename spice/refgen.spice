@@ -24,48 +24,51 @@ XCDEC VCM VSS cap_cmim w=40u l=40u  ; 2.4 pF holds V_CM while the follower takes
 * ratio back into volts with the same U_T, so the shift, about twice the pair's input difference,
 * does not move with temperature. At VDD = 3.0 V the stack sits at the pixel's level for about 65 pA.
 XMD1 PD1 IB VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1  ; 250 nA
-XMD2 PD1 PD1 VDD VDD sg13_hv_pmos w=20u l=4u ng=2
+XMD2 PD1 PD1 VDD VDD sg13_hv_pmos w=20u l=4u ng=2  ; 250 nA diode, long L so the 30 nA copy tracks it
 XMD3 TS PD1 VDD VDD sg13_hv_pmos w=2.4u l=4u ng=1  ; 30 nA pair tail
 XMWA ND3 VA TS TS sg13_hv_pmos w=10u l=2u ng=1  ; pair, own well, weak inversion at 30 nA
-XMWB VSS VB TS TS sg13_hv_pmos w=10u l=2u ng=1
-XMD4 ND3 ND3 VSS VSS sg13_hv_nmos w=18u l=4u ng=2
+XMWB VSS VB TS TS sg13_hv_pmos w=10u l=2u ng=1  ; matched to XMWA, dumps the steered share
+XMD4 ND3 ND3 VSS VSS sg13_hv_nmos w=18u l=4u ng=2  ; diode for XMWA's current, long L for the nA copy
 XMD5 PHR ND3 VSS VSS sg13_hv_nmos w=1.33u l=4u ng=1  ; a 13.5th of XMWA's current into the stack, centres the decades in the output range at ss_hot
 XMLA XLR XLR VLOG VLOG sg13_hv_pmos w=20u l=2u ng=2  ; pixel load times ten, own well
-XMLB PHR PHR XLR XLR sg13_hv_pmos w=20u l=2u ng=2
+XMLB PHR PHR XLR XLR sg13_hv_pmos w=20u l=2u ng=2  ; second load times ten, own well
 
 * supply and reset level in sevenths, pmos diodes each in its own well, so equal devices share the
 * voltage exactly; VA and VB are their lowest taps
 XMSA1 SA1 SA1 VDD VDD sg13_hv_pmos w=10u l=1u ng=1  ; 0.43 to 0.51 V each, 10 pA to 0.3 uA
-XMSA2 SA2 SA2 SA1 SA1 sg13_hv_pmos w=10u l=1u ng=1
-XMSA3 SA3 SA3 SA2 SA2 sg13_hv_pmos w=10u l=1u ng=1
-XMSA4 SA4 SA4 SA3 SA3 sg13_hv_pmos w=10u l=1u ng=1
-XMSA5 SA5 SA5 SA4 SA4 sg13_hv_pmos w=10u l=1u ng=1
-XMSA6 VA VA SA5 SA5 sg13_hv_pmos w=10u l=1u ng=1
-XMSA7 VSS VSS VA VA sg13_hv_pmos w=10u l=1u ng=1
-XMSB1 SB1 SB1 VRST VRST sg13_hv_pmos w=10u l=1u ng=1
-XMSB2 SB2 SB2 SB1 SB1 sg13_hv_pmos w=10u l=1u ng=1
-XMSB3 SB3 SB3 SB2 SB2 sg13_hv_pmos w=10u l=1u ng=1
-XMSB4 SB4 SB4 SB3 SB3 sg13_hv_pmos w=10u l=1u ng=1
-XMSB5 SB5 SB5 SB4 SB4 sg13_hv_pmos w=10u l=1u ng=1
-XMSB6 VB VB SB5 SB5 sg13_hv_pmos w=10u l=1u ng=1
-XMSB7 VSS VSS VB VB sg13_hv_pmos w=10u l=1u ng=1
+XMSA2 SA2 SA2 SA1 SA1 sg13_hv_pmos w=10u l=1u ng=1  ; as XMSA1
+XMSA3 SA3 SA3 SA2 SA2 sg13_hv_pmos w=10u l=1u ng=1  ; as XMSA1
+XMSA4 SA4 SA4 SA3 SA3 sg13_hv_pmos w=10u l=1u ng=1  ; as XMSA1
+XMSA5 SA5 SA5 SA4 SA4 sg13_hv_pmos w=10u l=1u ng=1  ; as XMSA1
+XMSA6 VA VA SA5 SA5 sg13_hv_pmos w=10u l=1u ng=1  ; as XMSA1
+XMSA7 VSS VSS VA VA sg13_hv_pmos w=10u l=1u ng=1  ; as XMSA1
+XMSB1 SB1 SB1 VRST VRST sg13_hv_pmos w=10u l=1u ng=1  ; the same stack on VRST
+XMSB2 SB2 SB2 SB1 SB1 sg13_hv_pmos w=10u l=1u ng=1  ; as XMSB1
+XMSB3 SB3 SB3 SB2 SB2 sg13_hv_pmos w=10u l=1u ng=1  ; as XMSB1
+XMSB4 SB4 SB4 SB3 SB3 sg13_hv_pmos w=10u l=1u ng=1  ; as XMSB1
+XMSB5 SB5 SB5 SB4 SB4 sg13_hv_pmos w=10u l=1u ng=1  ; as XMSB1
+XMSB6 VB VB SB5 SB5 sg13_hv_pmos w=10u l=1u ng=1  ; as XMSB1
+XMSB7 VSS VSS VB VB sg13_hv_pmos w=10u l=1u ng=1  ; as XMSB1
 
-* replica followers, five times the pixel's follower and row select at five times the column current
-XMSW VDD PHR SW VSS sg13_hv_nmos w=10u l=0.6u ng=2
-XMRW SW VDD VWB VSS sg13_hv_nmos w=5u l=0.45u ng=1
+* replica followers at five times the column current. The row selects are five times the pixel's old
+* 1 um; the pixel's is now 8 um, so each replica drops 15 to 31 mV more than five pixels' would (tt to
+* ss_cold, from the pixel's drops at 1 and 8 um). The two replicas drop alike, so the window moves
+* far less, and the test window's measured margins include what is left.
+XMSW VDD PHR SW VSS sg13_hv_nmos w=10u l=0.6u ng=2  ; follower, five pixels' width at five times the current
+XMRW SW VDD VWB VSS sg13_hv_nmos w=5u l=0.45u ng=1  ; row select, see below
 XMIW VWB IB VSS VSS sg13_hv_nmos w=30u l=2u ng=3  ; 15 uA
-XMSR VDD VRST SR VSS sg13_hv_nmos w=10u l=0.6u ng=2
-XMRR SR VDD VRWB VSS sg13_hv_nmos w=5u l=0.45u ng=1
+XMSR VDD VRST SR VSS sg13_hv_nmos w=10u l=0.6u ng=2  ; as XMSW, from the reset level
+XMRR SR VDD VRWB VSS sg13_hv_nmos w=5u l=0.45u ng=1  ; as XMRW
 XMIR VRWB IB VSS VSS sg13_hv_nmos w=30u l=2u ng=3  ; 15 uA
 
 * OUTPUT SELECT
 * window off: both references follow V_CM
-XNW1 VWB WIN VW VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XPW1 VWB WINB VW VDD sg13_hv_pmos w=4u l=0.45u ng=1
-XNW0 VCM WINB VW VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XPW0 VCM WIN VW VDD sg13_hv_pmos w=4u l=0.45u ng=1
-XNR1 VRWB WIN VRW VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XPR1 VRWB WINB VRW VDD sg13_hv_pmos w=4u l=0.45u ng=1
-XNR0 VCM WINB VRW VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XPR0 VCM WIN VRW VDD sg13_hv_pmos w=4u l=0.45u ng=1
+XNW1 VWB WIN VW VSS sg13_hv_nmos w=4u l=0.45u ng=1  ; window on, carries no DC
+XPW1 VWB WINB VW VDD sg13_hv_pmos w=4u l=0.45u ng=1  ; pmos half for levels near 2 V
+XNW0 VCM WINB VW VSS sg13_hv_nmos w=4u l=0.45u ng=1  ; window off
+XPW0 VCM WIN VW VDD sg13_hv_pmos w=4u l=0.45u ng=1  ; pmos half
+XNR1 VRWB WIN VRW VSS sg13_hv_nmos w=4u l=0.45u ng=1  ; as XNW1
+XPR1 VRWB WINB VRW VDD sg13_hv_pmos w=4u l=0.45u ng=1  ; as XPW1
+XNR0 VCM WINB VRW VSS sg13_hv_nmos w=4u l=0.45u ng=1  ; as XNW0
+XPR0 VCM WIN VRW VDD sg13_hv_pmos w=4u l=0.45u ng=1  ; as XPW0
 .ends refgen

@@ -28,56 +28,58 @@ Vatteroni et al., "Linear-Logarithmic CMOS Pixel With Tunable Dynamic Range".
 
 ## Results
 
-Figures of `signoff run signoff/amilog.toml` as CI ran it on a clean clone on 2026-12-23 (commit
-17be20a), at each corner of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot
-(3.0 V, 70 C) and ff_hot (3.6 V, 70 C). Every figure comes from the schematic. The chain noise
-is an estimate from .noise of each phase plus the kT/C of each sampling, because the circuit is
-clocked. log_fpn is the sigma over 20 mismatch samples at tt. Open rows are listed, with their
-reasons, on signoff/pending.
+Figures of `signoff run signoff/amilog.toml` as CI ran it (`.ci/run`, empty HOME) on a clean
+clone of commit a570a69 on 2026-12-23, at each corner of the specification: tt (3.3 V, 27 C),
+ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C). The source column says
+which netlist a figure comes from. "Extracted core" means the gain stage (amplifier, feedback
+units and their switches) is its extraction from layout/core.py and the other blocks are
+schematics; "schematic" means the bench holds no drawn block. The chain noise is an estimate
+from .noise of each phase plus the kT/C of each sampling, because the circuit is clocked.
+log_fpn is the sigma over 20 mismatch samples at tt, and ls_delay the worst of 20 samples at
+ss_cold.
 
-That run ended SIGNOFF FAIL on one item alone: signoff/pending still held a row for the stretch
-row dynamic_range_120, under which nothing fails.
-
-Since that run the column has changed: the gain stage is drawn and every column bench simulates
-its extraction, the amplifier, the bias and V_CM were reworked for noise, the row select is
-wider, and the test input divides a 1000 times larger pin current on the kit's pad cell. The table
-below is therefore the state of 17be20a, not of the current design. A whole CI run on the current
-design has not been completed: the one started on commit 26a97e2 had not finished its slope and
-knee runs at ss_cold and ss_hot after 25 minutes (notes/015-ci-slow-at-ss-with-extracted-core.md).
-Figures of single runs of the current design are in doc/design_review.rst (rows L1 to L9, T1 to
-T3), each with its command and corner.
+That run ended SIGNOFF FAIL on one item: the column bench at ss_cold gave no figure, because
+its operating point did not converge after the window replica's current was raised
+(notes/017-column-operating-point-at-ss-cold.md). The column bench now takes a last retry with
+1e15 Ohm from every node to ground; its figure at ss_cold below comes from
+`signoff sim signoff/amilog.toml column --corner ss_cold` after that change. Every other row was
+met or stood on signoff/pending. The core's own configuration, signoff/core.toml, ended SIGNOFF
+PASS (DRC, LVS, extraction, core_settling).
 
 | row | bench.figure | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
-| log_slope | slope.slope_mv_dec | >= 90 and <= 210 mV/dec | 158.2 | 142.1 | 182.9 | 185.5 | schematic | met |
-| knee_shift | knee.knee_ratio | >= 1.5 x | 4.022 | 2.191 | 5.02 | 9.964 | schematic | met |
+| log_slope | slope.slope_mv_dec | >= 90 and <= 210 mV/dec | 156.3 | 140.6 | 182.5 | 182.9 | extracted core | met |
+| knee_shift | knee.knee_ratio | >= 1.5 x | 3.861 | 2.17 | 6.648 | 6.923 | extracted core | met |
 | dynamic_range | model.dr_db | >= 110 dB |  |  |  |  | not built | open |
-| chain_noise | noise.vn_out_uv | <= 400 uV | 466.5 | 445.9 | 500.7 | 496.9 | schematic | open |
-| settling | settle.t_settle_ns | <= 300 ns | 113 | 126 | 145.3 | 101.4 | schematic | met |
-| testmode_slope | testmode.slope_err_pct | <= 10 % | 0.018 | 0.017 | 0.051 | 1.462 | schematic | met |
-| supply_current | supply.i_col_ua | <= 700 uA | 534.6 |  |  |  | schematic | met |
+| chain_noise | noise.vn_out_uv | <= 400 uV | 263.6 | 246.2 | 272.2 | 285.9 | extracted core | met |
+| settling | settle.t_settle_ns | <= 300 ns | 179.2 | 197.8 | 227.2 | 167.8 | extracted core | met |
+| testmode_slope | testmode.slope_err_pct | <= 10 % | 0.571 | 0.563 | 0.771 | 0.375 | extracted core | met |
+| supply_current | supply.i_col_ua | <= 700 uA | 542.4 |  |  |  | extracted core | met |
 | dynamic_range_120 | model.dr_db | >= 120 dB |  |  |  |  | not built | stretch, not built |
-| log_fpn | fpn.vout_log_mv | <= 8 mV | 3.813 (sigma, 20 samples) |  |  |  | schematic | stretch, met |
-| function_typical | column_typ.min_decade_step_mv | >= 50 mV | 153.5 |  |  |  | schematic | met |
-| function | column.min_decade_step_mv | >= 50 mV | 154.9 | 132.8 | 180.3 | 182.4 | schematic | met |
-| stability | loop.pm_deg | >= 60 deg | 73.64 | 79.05 | 80.27 | 64.13 | schematic | met |
-| startup | startup.t_ready_us | <= 20 us | 8.04 | 9.69 | 9.47 | 8 | schematic | met |
+| log_fpn | fpn.vout_log_mv | <= 8 mV | 6.606 (sigma, 20 samples) |  |  |  | extracted core | stretch, met |
+| function_typical | column_typ.min_decade_step_mv | >= 50 mV | 151.3 |  |  |  | extracted core | met |
+| function | column.min_decade_step_mv | >= 50 mV | 152.8 | 137.1 (signoff sim, with the last retry) | 178.9 | 179.7 | extracted core | met |
+| stability | loop.pm_deg | >= 60 deg | 71.31 | 72.69 | 72.01 | 66.59 | extracted core | met |
+| startup | startup.t_ready_us | <= 20 us | 9.8 | 9.81 | 9.8 | 9.8 | extracted core | met |
 | model_agreement | model.slope_err_pct | <= 5 % |  |  |  |  | not built | open |
 | logic_bench | seq_tb.failures | <= 0  |  |  |  |  | not built | open |
 | logic_reset | seq_reset.unknown_outputs | <= 0  |  |  |  |  | not built | open |
 | flow_routed | seq_flow.route_violations | <= 0  |  |  |  |  | not built | open |
 | flow_setup_slack | seq_flow.setup_slack_ns | >= 0 ns |  |  |  |  | not built | open |
 | flow_hold_slack | seq_flow.hold_slack_ns | >= 0 ns |  |  |  |  | not built | open |
-| testin_stability | loop_aux.testin_pm_deg | >= 60 deg | 74.8 | 72.63 | 74.84 | 77.82 | schematic | met |
-| testin_pin_settling | loop_aux.tau_pin_ms | <= 0.3 ms | 0.1685 | 0.1467 | 0.1931 | 0.1918 | schematic | met |
+| row_select_drop | readout.rs_drop_mv | <= 10 mV | 2.206 | 5.967 | 6.933 | 1.556 | schematic | met |
+| hold_ringing | hold.hold_ring_pct | <= 1 % | 0.237 | 0.262 | 0.324 | 0.274 | extracted core | met |
+| testin_stability | loop_aux.testin_pm_deg | >= 60 deg | 61.36 | 60.27 | 61.67 | 64.40 | schematic | met |
+| testin_pin_settling | loop_aux.tau_pin_ms | <= 0.3 ms | 0.2238 | 0.2057 | 0.2538 | 0.2584 | schematic | met |
 | vcm_buffer_peaking | loop_aux.vcm_peaking_db | <= 1 dB | 0 | 0 | 0 | 0 | schematic | met |
-| testmode_linear | testmode.linear_gain_err_pct | >= -10 and <= 10 % | 0.87 | 1.01 | -4.16 | -4.3 | schematic | met |
-| testmode_window | testmode.window_margin_mv | >= 0 mV | 2.4 | 165.5 | 3.8 | -210 | schematic | open |
+| testmode_linear | testmode.linear_gain_err_pct | >= -10 and <= 10 % | 2.32 | 1.58 | 0.21 | -1.88 | extracted core | met |
+| testmode_window | testmode.window_margin_mv | >= 0 mV | 249.5 | 245.0 | 43.3 | 249.7 | extracted core | met |
+| ls_delay | ls.t_delay_ns | <= 20 ns |  | 2.795 (worst of 20 samples) |  |  | schematic | met |
 
 ![Output against photocurrent at tt](doc/column_typical.png)
 
-The plot is the record of `make typical` (runs/typical/20261223-0443.md): schematic, tt, 27 C,
-1 ms, gain 1. The dotted lines are the dark outputs.
+The plot is the record of `make typical` (runs/typical/20261223-1919.md): extracted core, tt,
+27 C, 1 ms, gain 1. The dotted lines are the dark outputs.
 
 ## Ports
 
@@ -123,11 +125,11 @@ The project needs `signoff`, the sign-off tool installed on this machine. Only i
 SIGNOFF PASS is signed off. While rows stand open on signoff/pending the run ends with SIGNOFF
 OPEN, and that list is the project's record of what is not yet met or not yet built.
 
-The figures of the table come from the schematic. In the current design the gain stage is
-drawn (layout/core.py, `make core`), checked by `signoff run signoff/core.toml` (DRC, LVS, its
-extraction and the row core_settling on the gain stage alone), and every column bench simulates
-its extraction while the other blocks stay schematics. A figure of the model will say so when the
-model exists.
+The gain stage is drawn (layout/core.py, `make core`) and checked by `signoff run
+signoff/core.toml` (DRC, LVS, its extraction and the row core_settling on the gain stage alone).
+Every column bench simulates its extraction while the other blocks stay schematics, and
+signoff's own wording ("met on the schematic") counts that as a schematic run because the other
+blocks are not drawn. A figure of the model will say so when the model exists.
 
 ## How the benches run
 
@@ -139,34 +141,42 @@ model exists.
   has no analog input, so nothing is lost, and a coupled run stalled at switching edges
   (notes/004-cosim-coupled-stall.md).
 - The long benches run through benches/cosim.py as command benches. A run that stops with
-  "timestep too small" is run again with a relative tolerance of 8e-5, then 1.25e-4, and every
-  attempt keeps its deck and log (notes/011-retry-of-stalled-runs.md).
+  "timestep too small" is run again with a relative tolerance of 8e-5, then 1.25e-4, and last
+  with 1e15 Ohm from every node to ground for an operating point that does not converge. Every
+  attempt keeps its deck and log (notes/011-retry-of-stalled-runs.md,
+  notes/017-column-operating-point-at-ss-cold.md).
+- hold and loop judge the gain stage's stability in every phase: loop by the small-signal loop
+  through X, hold by the ring after a 50 mV output step in the hold between transfer and
+  auto-zero, which also sees the amplifier's local loops (notes/016-hold-oscillation.md).
 - Noise is an estimate from .noise in each phase plus the kT/C of each sampling, because the
   circuit is clocked.
 
 ## CI time
 
-One whole CI run of 17be20a on 8 cores took 2148 s. Since then fpn runs two frames a sample,
-knee and column_typ run one process for each V_LOG side by side, and the linear test hold is a
-quarter as long, but the first CI run with the extracted core did not finish in 25 minutes (see
-above). Seconds per bench are the sum of its runs' wall
-times, which overlap because signoff runs them side by side; a sequenced bench counts both of
-its passes.
+The CI run of the table took 2117 s on 8 cores, over the 1800 s that the project aims at:
+pytest 1 s, `signoff run signoff/amilog.toml` 2076 s for its spec check, signoff/core.toml about
+40 s. The run times below are from that run's folders (first to last file of each run), and they
+overlap because signoff runs them side by side; a sequenced bench counts both of its passes. The
+test mode alone is a third of the simulation time: its log decades at TINT 3 and their
+photodiode reference frames simulate 29.4 ms of the column with the tester on the kit's pad cell.
 
 | bench | corners | seconds (sum of runs) | longest run |
 |---|---|---|---|
-| column | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1582 | 658 |
-| column_typ | tt (1 run) | 1162 | 1162 |
-| fpn | tt (20 runs) | 1556 | 121 |
-| knee | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2966 | 1405 |
-| loop | ff_hot, ss_cold, ss_hot, tt (4 runs) | 52 | 16 |
-| loop_aux | ff_hot, ss_cold, ss_hot, tt (4 runs) | 426 | 127 |
-| noise | ff_hot, ss_cold, ss_hot, tt (4 runs) | 79 | 21 |
-| settle | ff_hot, ss_cold, ss_hot, tt (4 runs) | 168 | 46 |
-| slope | ff_hot, ss_cold, ss_hot, tt (4 runs) | 734 | 416 |
-| startup | ff_hot, ss_cold, ss_hot, tt (4 runs) | 871 | 283 |
-| supply | tt (1 run) | 51 | 51 |
-| testmode | ff_hot, ss_cold, ss_hot, tt (4 runs) | 3416 | 1055 |
+| column | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1529 | 454 |
+| column_typ | tt (1 run) | 665 | 665 |
+| fpn | tt (20 runs) | 1730 | 102 |
+| hold | ff_hot, ss_cold, ss_hot, tt (4 runs) | 176 | 46 |
+| knee | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2845 | 859 |
+| loop | ff_hot, ss_cold, ss_hot, tt (4 runs) | 208 | 60 |
+| loop_aux | ff_hot, ss_cold, ss_hot, tt (4 runs) | 696 | 182 |
+| ls | ss_cold (20 runs) | 47 | 3 |
+| noise | ff_hot, ss_cold, ss_hot, tt (4 runs) | 236 | 82 |
+| readout | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1 | 0 |
+| settle | ff_hot, ss_cold, ss_hot, tt (4 runs) | 610 | 198 |
+| slope | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1227 | 404 |
+| startup | ff_hot, ss_cold, ss_hot, tt (4 runs) | 306 | 90 |
+| supply | tt (1 run) | 97 | 97 |
+| testmode | ff_hot, ss_cold, ss_hot, tt (4 runs) | 5387 | 1582 |
 
 ## Repository
 

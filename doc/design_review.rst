@@ -455,4 +455,6 @@ samples, the whole column or start-up.
      - low
      - No change yet. The log slope's limits are wide, and the model is to take the measured
        gain. Open.
-     - make mismatch (gain bench, gain error at gains 1 to 4), not yet recorded.
+     - make mismatch (runs/mismatch/20261223-1955.md, 20 samples at tt): gain error -5.5 to
+       -10.6%, sigma 1.25% at gain 1 and 0.94% at gain 4 against 0.5%. Open, on signoff/pending
+       (make_mismatch).

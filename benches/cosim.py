@@ -13,9 +13,10 @@ parallel, each in its own folder (vlog_2v4 and so on). The frames at one V_LOG d
 those at another, and one long run would set the time of the whole CI.
 
 A run that stops with "timestep too small" is run again with a slightly different relative
-tolerance, at most twice, and every attempt keeps its deck and log (notes/011). A run whose
-operating point still fails gets a last try with 1e15 Ohm from every node to ground, about 3 fA
-at 3 V, or 0.3 mV on the photodiode node over a 1 ms frame (notes/017).
+tolerance, at most twice, and every attempt keeps its deck and log (notes/011). A run that
+still stalls, such as one whose operating point fails, gets a last try with 1e15 Ohm from every
+node to ground, about 3 fA at 3 V, or 0.3 mV on the photodiode node over a 1 ms frame
+(notes/017).
 
 Usage: python3 benches/cosim.py BENCH, as a signoff command bench.
 """
@@ -90,7 +91,7 @@ def deck(bench, folder, stage, name, option="", vlog=None):
 
 
 def simulate(bench, folder, stage, name, vlog=None):
-    """Run one pass; a stalled run is retried with another relative tolerance."""
+    """Run one pass; a stalled run is retried with another relative tolerance, then with rshunt."""
     options = [""] + [f".option reltol={value}" for value in RETRY_RELTOL] + [LAST_RETRY]
     for attempt, option in enumerate(options):
         label = name if attempt == 0 else f"{name}_retry{attempt}"

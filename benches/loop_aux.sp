@@ -139,33 +139,23 @@ alterparam step = 2n
 alterparam cpin = 15p
 reset
 tran 0.5u 2.2m
-* drawn from PH
-meas tran i_before avg i(vp0) from=0.15m to=0.2m
-meas tran i_after avg i(vp0) from=2.1m to=2.2m
-let i_63 = i_before + 0.632 * (i_after - i_before)
-let t_63 = -1
-meas tran t_63 when i(vp0)=i_63 cross=1 td=0.2m
-if t_63 < 0
-  echo Error: the current of vp0 never reached 63% of its step
-  set fail = 1
+* vp0 draws from PH, vtl passes onto the line
+foreach probe vp0 vtl
+  meas tran i_before avg i($probe) from=0.15m to=0.2m
+  meas tran i_after avg i($probe) from=2.1m to=2.2m
+  let i_63 = i_before + 0.632 * (i_after - i_before)
+  let t_63 = -1
+  meas tran t_63 when i($probe)=i_63 cross=1 td=0.2m
+  if t_63 < 0
+    echo Error: the current of $probe never reached 63% of its step
+    set fail = 1
+  end
+  let tau_$probe = (t_63 - 0.20005m) * 1e3
+  let step_$probe = abs(i_after - i_before) * 1e12
 end
-let tau_ms = (t_63 - 0.20005m) * 1e3
-let step_pa = abs(i_after - i_before) * 1e12
-
-* passed onto the line
-meas tran i_before avg i(vtl) from=0.15m to=0.2m
-meas tran i_after avg i(vtl) from=2.1m to=2.2m
-let i_63 = i_before + 0.632 * (i_after - i_before)
-let t_63 = -1
-meas tran t_63 when i(vtl)=i_63 cross=1 td=0.2m
-if t_63 < 0
-  echo Error: the current of vtl never reached 63% of its step
-  set fail = 1
-end
-let tau_line_ms = (t_63 - 0.20005m) * 1e3
-echo tau_pin_ms = $&tau_ms
-echo tau_line_ms = $&tau_line_ms
-echo tau_step_pa = $&step_pa
+echo tau_pin_ms = $&tau_vp0
+echo tau_line_ms = $&tau_vtl
+echo tau_step_pa = $&step_vp0
 
 * V_CM BUFFER
 * A follower has no loop to open, and its gate sits at ground. Its stability shows as a rise of

@@ -54,7 +54,7 @@ XMPO   OUT      gate_p   VDD      VDD  sg13_hv_pmos w=96u l=0.4u ng=24    $ abou
 XMNO   OUT      gate_n   VSS      VSS  sg13_hv_nmos w=24u l=0.45u ng=24   $ same current, gm/ID 10
 
 * MILLER COMPENSATION
-XCMP   top_r    OUT      cap_cmim w=27.5u l=27.5u                         $ 1.13 pF, about 67 MHz in auto-zero at ff_hot, 66 deg there; settling pays (225 ns at ss_hot)
+XCMP   top_r    OUT      cap_cmim w=27.5u l=27.5u                         $ 1.13 pF, about 67 MHz in auto-zero at ff_hot, 66 deg there; settling pays (227 ns at ss_hot)
 XCMN   fold_r   OUT      cap_cmim w=27.5u l=27.5u                         $ 1.13 pF, as XCMP
 * No nulling resistor: the capacitors feed the cascodes' sources, so there is no right-half-plane zero
 * to cancel. A series resistor put the capacitors' corner near 60 MHz and left the local loop through

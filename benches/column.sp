@@ -24,7 +24,7 @@ VLOGS VLOGS 0 2.7
 BIPH PH 0 I = time < {tstep + 2*tframe} ? 0 : 1p*pow(10, floor((time - {tstep})/{tframe}) - 2)
 .endif
 
-.tran 1u {tfirst + 6*tframe + 2*tclk}
+.tran 1u {tfirst + 6*tframe + 2*tclk} 0 10u
 
 .control
 set num_threads=1

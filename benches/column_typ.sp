@@ -28,7 +28,7 @@ BIPH PH 0 I = time < {tstep + tframe} ? 0 :
 VLOGS VLOGS 0 {vlog_run}
 .endif
 
-.tran 1u {tfirst + 9*tframe + 2*tclk}
+.tran 1u {tfirst + 9*tframe + 2*tclk} 0 10u
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ AMILOG log-region output over mismatch, 2 nA referred to V_CM, V_LOG 3.0 V, gain
 VLOGS VLOGS 0 3.0
 IPH PH 0 2n
 
-.tran 1u {tfirst + 2*tframe + 2*tclk}
+.tran 1u {tfirst + 2*tframe + 2*tclk} 0 10u
 
 .control
 set num_threads=1

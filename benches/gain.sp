@@ -1,7 +1,12 @@
-AMILOG gain of the charge transfer at gains 1 to 4, 0.4 V between reset and signal, 2 pF load
+AMILOG gain of the charge transfer at gains 1 to 4, 0.2 and 0.4 V between reset and signal, 2 pF load
 
-* The reset level sits 0.4 V above the signal level, so gain 4 takes the output from V_CM to V_CM + 1.6 V.
-* The gain groups hold 3, 1, 2 and 6 of the 12 feedback units, and GSEL sets them as the sequencer does.
+* The reset level sits 0.2 V, then 0.4 V, above the signal level, so gain 4 takes the output up to
+* V_CM + 1.6 V. The gain groups hold 3, 1, 2 and 6 of the 12 feedback units, and GSEL sets them as
+* the sequencer does. The gain is the output's rise between the two differences over 0.2 V, so the
+* terms that do not move with the difference stay out of it: the amplifier's offset, which the
+* transfer carries to the output (1 + 2G) times (Architecture, charge transfer), the charge of
+* C_S's top-plate wiring, and the switches' charge. They are printed apart, as the output at zero
+* difference, referred to V_CM.
 .param v_signal=1.5 v_reset=1.9
 .param g1_on=1 g2_on=1 g3_on=1
 
@@ -69,50 +74,38 @@ CADC vout 0 2p
 set noaskquit
 set num_threads=1
 save v(vout) v(vcm)
-let worst = 0
-
-* GAIN 1
-alterparam g1_on=1
-alterparam g2_on=1
-alterparam g3_on=1
-reset
-tran 1n 2600n 0 2n
-meas tran v_final avg v(vout) from=2550n to=2600n
-meas tran vcm_final avg v(vcm) from=2550n to=2600n
-let gain_err_1_pct = ((v_final - vcm_final) / 0.4 - 1) * 100
-echo gain_err_1_pct = $&gain_err_1_pct
-
-* GAIN 2
-alterparam g1_on=1
-alterparam g2_on=1
-alterparam g3_on=0
-reset
-tran 1n 2600n 0 2n
-meas tran v_final avg v(vout) from=2550n to=2600n
-meas tran vcm_final avg v(vcm) from=2550n to=2600n
-let gain_err_2_pct = ((v_final - vcm_final) / 0.8 - 1) * 100
-echo gain_err_2_pct = $&gain_err_2_pct
-
-* GAIN 3
-alterparam g1_on=1
-alterparam g2_on=0
-alterparam g3_on=0
-reset
-tran 1n 2600n 0 2n
-meas tran v_final avg v(vout) from=2550n to=2600n
-meas tran vcm_final avg v(vcm) from=2550n to=2600n
-let gain_err_3_pct = ((v_final - vcm_final) / 1.2 - 1) * 100
-echo gain_err_3_pct = $&gain_err_3_pct
-
-* GAIN 4
-alterparam g1_on=0
-alterparam g2_on=0
-alterparam g3_on=0
-reset
-tran 1n 2600n 0 2n
-meas tran v_final avg v(vout) from=2550n to=2600n
-meas tran vcm_final avg v(vcm) from=2550n to=2600n
-let gain_err_4_pct = ((v_final - vcm_final) / 1.6 - 1) * 100
-echo gain_err_4_pct = $&gain_err_4_pct
+* gain G keeps groups 1 to 4 - G off: gain 4 has G0 alone (three units), gain 1 all twelve
+foreach g 1 2 3 4
+  alterparam g1_on = 1
+  alterparam g2_on = 1
+  alterparam g3_on = 1
+  if $g > 1
+    alterparam g3_on = 0
+  end
+  if $g > 2
+    alterparam g2_on = 0
+  end
+  if $g > 3
+    alterparam g1_on = 0
+  end
+  * reset level 0.2 V, then 0.4 V, above v_signal (1.5 V)
+  foreach k 1 2
+    let vr = 1.5 + 0.2 * $k
+    alterparam v_reset = $&vr
+    reset
+    tran 1n 2600n 0 2n
+    meas tran v_final avg v(vout) from=2550n to=2600n
+    meas tran vcm_final avg v(vcm) from=2550n to=2600n
+    let out = v_final - vcm_final
+    set out_$k = $&out
+    destroy all
+  end
+  let gain = ($out_2 - $out_1) / 0.2
+  let err_pct = (gain / $g - 1) * 100
+  let offset_mv = ($out_2 - 0.4 * gain) * 1e3
+  echo gain_{$g} = $&gain
+  echo gain_err_{$g}_pct = $&err_pct
+  echo out_offset_{$g}_mv = $&offset_mv
+end
 .endc
 .end

@@ -15,7 +15,7 @@ BIPH PH 0 I = pwl(max(floor((time - {tstep})/{tframe}), 0),
 + 5, 1p, 6, 2.154p, 7, 4.642p, 8, 10p, 9, 21.54p, 10, 46.42p, 11, 100p)
 VLOGS VLOGS 0 {vlog_run}
 
-.tran 1u {tfirst + 12*tframe + 2*tclk}
+.tran 1u {tfirst + 12*tframe + 2*tclk} 0 10u
 
 .control
 set num_threads=1

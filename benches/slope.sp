@@ -11,7 +11,7 @@ AMILOG log slope at the output, V_LOG 3.0 V, gain 1, 20 pA to 20 nA
 VLOGS VLOGS 0 3.0
 BIPH PH 0 I = time < {tstep + tframe} ? 0 : 20p*pow(10, floor((time - {tstep})/{tframe}) - 1)
 
-.tran 1u {tfirst + 5*tframe + 2*tclk}
+.tran 1u {tfirst + 5*tframe + 2*tclk} 0 10u
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ AMILOG column supply current over one frame, V_LOG 2.7 V, 100 pA
 VLOGS VLOGS 0 2.7
 IPH PH 0 100p
 
-.tran 1u {tfirst + 2*tframe + 2*tclk}
+.tran 1u {tfirst + 2*tframe + 2*tclk} 0 10u
 
 .control
 set num_threads=1

@@ -48,7 +48,7 @@ IFLASH PH 0 PWL(0 0 {tdlin0 + tflash} 0 {tdlin0 + tflash + 2n} 20p {tdlin0 + tfl
 BIPH PH 0 I = time < {tdiode0 + 2*tclk} ? 0 : 20n*pow(10, -floor((time - {tdiode0} - 2*{tclk})/{tframe}))
 .endif
 
-.tran 1u {tdiode0 + 4*tframe + 5*tclk}
+.tran 1u {tdiode0 + 4*tframe + 5*tclk} 0 10u
 
 .control
 set num_threads=1

@@ -12,9 +12,12 @@ XMOFF PD TEST VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1  ; holds the loads off outs
 * The tester sinks 1000 times the node current (20 nA to 20 uA) and the pin is held near one VGS of XMA.
 * XMC's gm moves about 300-fold over that range, so the amplifier's gain is held down where XMC's gm
 * is large: XMG shares XMC's gate and source, carries a fixed tenth of the pin current and loads AMP
-* with a tenth of XMC's gm. Keep AMP short: its capacitance sets the second pole.
-XMPL AMP PD VDD VDD sg13_hv_pmos w=8u l=2u ng=1  ; amplifier load, 10 uA
-XMA AMP ITEST VSS VSS sg13_hv_nmos w=10u l=2u ng=1  ; gm 90 uS at 10 uA, its VGS (0.7 to 0.9 V) is the pin level
+* with a tenth of XMC's gm. Keep AMP short: its capacitance sets the second pole. More current in
+* the amplifier lowers AMP's resistance faster than it raises XMA's gm, so the second pole moves out
+* more than the crossover: at 10 uA the loop kept 59.7 deg at ss_cold with bcs passives (20 nA,
+* 12 pF), at 12.5 uA 61.9 deg.
+XMPL AMP PD VDD VDD sg13_hv_pmos w=10u l=2u ng=1  ; amplifier load, 12.5 uA for the second pole, see above
+XMA AMP ITEST VSS VSS sg13_hv_nmos w=10u l=2u ng=1  ; gm 98 uS at 12.5 uA, its VGS (0.7 to 0.9 V) is the pin level
 XMC DIN AMP ITEST VSS sg13_hv_nmos w=18u l=2u ng=9  ; cascode, nine fingers of 2/2 um, L 2 so its drain moves the split little
 XMG AMP AMP ITEST VSS sg13_hv_nmos w=2u l=2u ng=1  ; one finger of XMC, so it takes a tenth of the pin current
 XMAOFF AMP TESTB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  ; turns XMC and XMG off outside test mode, so the idle pin is cut from the line

@@ -1,8 +1,8 @@
 * SEQUENCER ALONE
 * The logic pass of a sequenced bench: the co-simulated RTL, its kit drivers, the route and the
-* column's level shifters as its load. Needs .params tint, tint_later and tint_at (TINT 1 to 15),
-* gain (1 to 4) and tclk, the .model amilog_seq_sim line and the sources STARTS, TEN, REGS and
-* OSELS (modes.inc has them held).
+* level shifters' input capacitance as its load. Needs .params tint, tint_later and tint_at
+* (TINT 1 to 15), gain (1 to 4) and tclk, the .model amilog_seq_sim line and the sources STARTS,
+* TEN, REGS and OSELS (modes.inc has them held).
 .include benches/include/sequencer.inc
 
 * CLOCK AND STATIC INPUTS
@@ -39,19 +39,23 @@ XSEQ CLK RST_N START TEST_EN REGION OSEL GAIN0 GAIN1 TINT0 TINT1 TINT2 TINT3
 .include benches/include/route.inc
 
 * LOAD
-* the column's level shifters, as in spice/column.spice
-VDDL VDD 0 {vdd}
+* Each level shifter of spice/column.spice takes 21 fF of charge-equivalent capacitance at its
+* input (the charge of a 0 to VDD_D edge over VDD_D, Miller included: 21.1 fF at tt, 19.2 fF at
+* ss, 0 C, VDD_D 1.08 V, 22.8 fF at ff, 70 C, VDD_D 1.32 V), so the logic pass loads each route
+* with a capacitor of that size instead of the shifters' 221 transistors. Over the whole test-mode
+* sequence at tt the driver edges move by at most 31 ps against a pass with the shifters, and the
+* pass takes 23 s (notes/018). Pass 2 has the real shifters.
 VDDDL VDD_D 0 {vdd_d}
-XLRST_PX RST_PX RST_PX_H RST_PX_HB VDD VDD_D 0 ls
-XLRS RS RS_H RS_HB VDD VDD_D 0 ls
-XLTEST TEST TEST_H TEST_HB VDD VDD_D 0 ls
-XLSHS SHS SHS_H SHS_HB VDD VDD_D 0 ls
-XLSHR SHR SHR_H SHR_HB VDD VDD_D 0 ls
-XLXS XS XS_H XS_HB VDD VDD_D 0 ls
-XLAZ AZ AZ_H AZ_HB VDD VDD_D 0 ls
-XLXFER XFER XFER_H XFER_HB VDD VDD_D 0 ls
-XLG0 G0 G0_H G0_HB VDD VDD_D 0 ls
-XLG1 G1 G1_H G1_HB VDD VDD_D 0 ls
-XLG2 G2 G2_H G2_HB VDD VDD_D 0 ls
-XLG3 G3 G3_H G3_HB VDD VDD_D 0 ls
-XLWIN WIN WIN_H WIN_HB VDD VDD_D 0 ls
+CLS_RST_PX RST_PX 0 21f
+CLS_RS RS 0 21f
+CLS_TEST TEST 0 21f
+CLS_SHS SHS 0 21f
+CLS_SHR SHR 0 21f
+CLS_XS XS 0 21f
+CLS_AZ AZ 0 21f
+CLS_XFER XFER 0 21f
+CLS_G0 G0 0 21f
+CLS_G1 G1 0 21f
+CLS_G2 G2 0 21f
+CLS_G3 G3 0 21f
+CLS_WIN WIN 0 21f

@@ -137,7 +137,7 @@ blocks are not drawn. A figure of the model will say so when the model exists.
   sequencer's frame table (benches/include/controls.inc), at a 1 MHz clock with 2 ns edges.
 - The sequenced benches (column, column_typ, testmode) run the RTL through d_cosim in two passes
   (benches/cosim.py). Pass 1 co-simulates the sequencer with its stdcell drivers, the route and
-  the level shifters as load. Pass 2 replays the drivers' waveforms into the column. The logic
+  the level shifters' input capacitance (21 fF each) as load. Pass 2 replays the drivers' waveforms into the column. The logic
   has no analog input, so nothing is lost, and a coupled run stalled at switching edges
   (notes/004-cosim-coupled-stall.md).
 - The long benches run through benches/cosim.py as command benches. A run that stops with

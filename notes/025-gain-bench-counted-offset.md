@@ -14,5 +14,5 @@ Fix: the bench reads the gain between 0.2 V and 0.4 V of difference and prints t
 zero difference apart (out_offset_G_mv). signoff sim runs/mismatch/mismatch.toml gain --corner
 tt, 20 samples: gain error -3.06 to -3.19% at gain 1 (sigma 0.038%) and -3.07 to -3.33% at
 gain 4 (sigma 0.085%); output offset -9 to -30 mV at gain 1 (sigma 5.0 mV), -46 to -106 mV at
-gain 4 (sigma 14.9 mV). The -3% left is C_S against twelve units (perimeter capacitance, -1.1%)
-and the extracted core's coupling.
+gain 4 (sigma 14.9 mV). Of the -3% left, C_S against twelve units (perimeter capacitance)
+accounts for -1.1%; the rest is not split.

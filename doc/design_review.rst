@@ -337,14 +337,20 @@ come from ``signoff sim signoff/amilog.toml BENCH --corner C`` as named in each 
        retry, met. Not yet in a CI run.
    * - L13
      - ``make crossings`` (readout, loop, settle, hold, loop_aux, noise, ls and startup at ff 3.0 V
-       70 C, ff 3.6 V 0 C, ss with bcs passives and ff with wcs passives) met every row but three:
-       hold_ringing reads 1.09% at ff 3.0 V 70 C at gain 1 at every level (0.27% at gain 4),
-       testin_stability 59.7 deg at ss_cold_bcs (20 nA, 12 pF), and the noise bench's operating
-       point does not converge at ff 3.6 V 0 C.
+       70 C, ff 3.6 V 0 C, ss with bcs passives and ff with wcs passives) met every row but three
+       (runs/crossings/20261223-1910.log): hold_ringing read 1.09% at ff 3.0 V 70 C at gain 1 at
+       every level, testin_stability 59.7 deg at ss_cold_bcs (20 nA, 12 pF), and the noise
+       bench's operating point did not converge at ff 3.6 V 0 C.
      - medium
-     - Open, on signoff/pending (crossings). The gain-1 figure at ff 3.0 V does not change with
-       the level, so a slow tail rather than a local ring is the first suspect; not yet examined.
-     - runs/crossings/20261223-1910.log (``make crossings``).
+     - The hold figure was no ring: the operating point at gain 1 had failed, and ngspice started
+       from a transient operating point that left V_CM 22 mV low and rising 4.6 mV/us. The
+       [spice] options take itl1=1000, and both operating points converge
+       (notes/019-hold-operating-point-ff-hot-3v0.md). testin's amplifier load runs 12.5 uA
+       instead of 10 uA, which moves the second pole out more than the crossover
+       (notes/052-testin-phase-margin-ss-cold-bcs.md).
+     - runs/crossings/20261223-2200.log (``make crossings``): every row met; hold_ringing at most
+       0.287%, testin_stability at least 61.9 deg (ss_cold_bcs), chain_noise 262.6 uV at ff
+       3.6 V 0 C.
 
 Review of the changed test input
 --------------------------------
@@ -449,12 +455,19 @@ samples, the whole column or start-up.
      - Input step 0.465 V (reset level 1.965 V).
      - settle bench, every corner (CI): 227.2 ns at ss_hot. Met.
    * - G3
-     - The stage's gain at setting 4 is 3.72 at ss_hot (1.487 V for 0.4 V), 7% low. The extracted
-       coupling of X to VOUT (1.7 fF) and to the C_F plates (at most 20 fF, top0) does not
-       explain it; the cause is not found.
+     - The stage's gain at setting 4 read 3.72 at ss_hot (1.487 V for 0.4 V), 7% low, and make
+       mismatch read a gain error of -5.5 to -10.6% with a sigma of 1.25% at gain 1 and 0.94%
+       at gain 4 (runs/mismatch/20261223-1955.md). Cause: the gain bench took (VOUT - V_CM) over
+       one input difference, so every term that does not move with the difference counted as
+       gain: the amplifier's offset, which the transfer carries (1 + 2G) times (Architecture,
+       charge transfer; X sat 4.1 mV below V_CM in one sample and 2.9 mV above in another), the
+       charge of C_S's top-plate wiring (about 8 fC) and of the transfer switches (about 7 fC).
      - low
-     - No change yet. The log slope's limits are wide, and the model is to take the measured
-       gain. Open.
-     - make mismatch (runs/mismatch/20261223-1955.md, 20 samples at tt): gain error -5.5 to
-       -10.6%, sigma 1.25% at gain 1 and 0.94% at gain 4 against 0.5%. Open, on signoff/pending
-       (make_mismatch).
+     - The gain bench reads the gain between 0.2 V and 0.4 V of difference and prints the output
+       at zero difference apart (notes/025-gain-bench-counted-offset.md). No circuit change: the
+       offset term is the plan's, and the testmode window margins are measured with it.
+     - ``signoff sim runs/mismatch/mismatch.toml gain --corner tt``, 20 samples: gain error
+       -3.06 to -3.19% at gain 1 (sigma 0.038%), -3.07 to -3.33% at gain 4 (sigma 0.085%), met
+       (0.5%); output offset -9 to -30 mV at gain 1 (sigma 5.0 mV), -46 to -106 mV at gain 4
+       (sigma 14.9 mV). Of the -3% left, C_S against twelve units (perimeter capacitance) is
+       -1.1%; the rest is not split.

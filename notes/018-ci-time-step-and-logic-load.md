@@ -23,3 +23,8 @@ Fix.
   whole test sequence at tt, the driver edges moved by at most 31 ps against the CI run's pass with
   the shifters, and the pass took 23 s (357 to 384 s a corner in the CI run, under load). Pass 2
   keeps the real shifters.
+
+Tried and dropped: testmode split into a tester half and a photodiode half, each from the
+sequencer's reset and run in parallel (14.7 ms each). At tt both halves stopped with "timestep
+too small" 1.2 to 1.9 us into their first log frame, at the pad cell's diodes (half 2 has no test
+at all), and every retry failed the same way; the cause was not found and the single run was kept.

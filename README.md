@@ -116,8 +116,8 @@ tables to build/sizing/. `make core` draws the gain stage, signs it off and runs
 settling on its extraction. `make corners` and `make mismatch` run the typical run over corners
 (runs/crossings/crossings.toml adds the crossings of the ranges) or over mismatch samples
 (runs/mismatch/mismatch.toml) and write a record in runs/ and a PNG in doc/. `make crossings`
-runs each block's shortest bench at the crossing corners. CI (.ci/run) installs what is missing, calls `make test`, prints
-signoff/pending and its own wall time.
+runs each block's shortest bench at the crossing corners. CI (.ci/run) installs what is
+missing, calls `make test`, prints signoff/pending and its own wall time.
 
 ## Sign-off
 
@@ -137,9 +137,13 @@ blocks are not drawn. A figure of the model will say so when the model exists.
   sequencer's frame table (benches/include/controls.inc), at a 1 MHz clock with 2 ns edges.
 - The sequenced benches (column, column_typ, testmode) run the RTL through d_cosim in two passes
   (benches/cosim.py). Pass 1 co-simulates the sequencer with its stdcell drivers, the route and
-  the level shifters' input capacitance (21 fF each) as load. Pass 2 replays the drivers' waveforms into the column. The logic
-  has no analog input, so nothing is lost, and a coupled run stalled at switching edges
-  (notes/004-cosim-coupled-stall.md).
+  the level shifters' input capacitance (21 fF each) as load. Pass 2 replays the drivers'
+  waveforms into the column and its real level shifters. The logic has no analog input, so
+  nothing is lost, and a coupled run stalled at switching edges (notes/004-cosim-coupled-stall.md).
+- The long decks take at most 10 us a time step; every driver edge is a breakpoint, and the
+  truncation error holds the step elsewhere (notes/018-ci-time-step-and-logic-load.md). The
+  [spice] options of signoff/amilog.toml allow 1000 Newton iterations for an operating point
+  before ngspice steps gmin or the sources (notes/019-hold-operating-point-ff-hot-3v0.md).
 - The long benches run through benches/cosim.py as command benches. A run that stops with
   "timestep too small" is run again with a relative tolerance of 8e-5, then 1.25e-4, and last
   with 1e15 Ohm from every node to ground for an operating point that does not converge. Every

@@ -74,7 +74,8 @@ CADC vout 0 2p
 set noaskquit
 set num_threads=1
 save v(vout) v(vcm)
-* gain G keeps groups 1 to 4 - G off: gain 4 has G0 alone (three units), gain 1 all twelve
+* gain 1 takes all four groups (twelve units), gain 2 drops G3, gain 3 also G2, gain 4 keeps G0
+* alone (three units)
 foreach g 1 2 3 4
   alterparam g1_on = 1
   alterparam g2_on = 1

@@ -7,10 +7,10 @@ to S5. Cases C1 to C3 are changes that the schematic runs forced on it. The figu
 to C3 come from the schematic, from ``signoff run signoff/amilog.toml`` of 2026-12-23 as CI ran it
 on a clean clone (commit 17be20a), at the corner named. Severity is high where a binding row fails
 at some corner, and medium where a row or a required function is at risk. The status says whether
-the row that covers the case is met in that run, or stands on signoff/pending. The cases L1 to L11 come from a review of the landed column and the runs that
+the row that covers the case is met in that run, or stands on signoff/pending. The cases L1 to L13 come from a review of the landed column and the runs that
 followed it, the cases T1 onward from a fresh review of the changed test input, and G1 onward from
 a fresh review of the changed gain stage. Their figures name their own runs; a figure marked (CI)
-comes from ``.ci/run`` on a clean clone of commit a570a69 (2117 s), on the column with the
+comes from ``.ci/run`` on a clean clone of commit b4b572c (1520 s), on the column with the
 extracted gain stage.
 
 .. list-table::
@@ -231,8 +231,14 @@ come from ``signoff sim signoff/amilog.toml BENCH --corner C`` as named in each 
      - fpn runs two frames a sample in place of three. knee and column_typ run once for each
        V_LOG in parallel (benches/cosim.py), so no single run holds the whole sweep. The linear
        test hold is 1024 TINT cycles in place of 4096. The pin step of loop_aux lasts 0.8 ms in
-       place of 4 ms, since the pin now settles in tens of microseconds.
-     - .ci/run prints its wall time; the README holds the time of each bench (CI).
+       place of 4 ms, since the pin now settles in tens of microseconds. With the core drawn the
+       CI run of a570a69 still took 2117 s: the long decks did step at most 1 us (ngspice takes
+       TSTEP as the largest step when none is given; 29,400 of testmode's 65,547 points at tt),
+       and the logic pass evaluated the 13 level shifters at every clock edge. The long decks now
+       step at most 10 us and the logic pass loads each route with the shifter's input
+       capacitance, 21 fF (notes/018-ci-time-step-and-logic-load.md).
+     - .ci/run prints its wall time; the README holds the time of each bench. CI of b4b572c on a
+       clean clone: 1520 s, 11,360 s of run time (testmode 2714 s, knee 2332 s). Met.
    * - L5
      - The tester model put the pin on a bare 15 pF. The kit's pad cell leaks -111 pA at tt,
        -314 pA at ss_hot and +698 pA at 70 C ff, against a 20 pA tester current, and the node's
@@ -244,7 +250,7 @@ come from ``signoff sim signoff/amilog.toml BENCH --corner C`` as named in each 
        alike (notes/070-test-pin-pad-leakage.md). The pad leakage is at most 3.5% of the lowest
        pin current.
      - testmode bench with the pad cell, every corner (CI): testmode_slope, testmode_linear (at
-       tt 0.573% and 2.32%).
+       tt 0.574% and 2.33%).
        loop_aux: testin_stability, testin_pin_settling (CI). Fresh review: cases T1 onward.
    * - L6
      - The row select (1/0.45 um) ran out of gate drive near the reset level: readout gain 0.692
@@ -333,8 +339,8 @@ come from ``signoff sim signoff/amilog.toml BENCH --corner C`` as named in each 
      - medium
      - benches/cosim.py gives a run whose operating point still fails a last try with 1e15 Ohm
        from every node to ground, about 3 fA at 3 V (notes/017-column-operating-point-at-ss-cold.md).
-     - ``signoff sim signoff/amilog.toml column --corner ss_cold``: 137.1 mV after the last
-       retry, met. Not yet in a CI run.
+     - column bench at ss_cold, CI of b4b572c: 137.1 mV after the last retry (its retries.log
+       names all three), met.
    * - L13
      - ``make crossings`` (readout, loop, settle, hold, loop_aux, noise, ls and startup at ff 3.0 V
        70 C, ff 3.6 V 0 C, ss with bcs passives and ff with wcs passives) met every row but three
@@ -386,8 +392,9 @@ so that corner was not checked by the review.
    * - T2
      - loop_aux reads the margin from Z_pin/Z_testin, not from the loop gain. At 20 nA the
        difference is small (pin term near 7 kHz against a crossover of 0.78 to 0.88 MHz: 61.4
-       and 64.1 deg at 12 and 15 pF, tt). At 20 uA it reads 98 to 101 deg, more than a two-pole
-       loop gives, so that figure is not a loop margin.
+       and 64.1 deg at 12 and 15 pF, tt, before testin's amplifier ran 12.5 uA, L13). At 20 uA
+       it reads 98 to 101 deg, more than a two-pole loop gives, so that figure is not a loop
+       margin.
      - low
      - Break the loop inside testin (AMP to the gates of XMC and XMG) with double injection, or
        judge the 20 uA case from a pin-current step with 12 pF. Open.
@@ -401,8 +408,8 @@ so that corner was not checked by the review.
        low margin at 139.5 mV. The replica stack's current was raised by a third (XMD5 1.33 um),
        which moves every decade down by about 0.12 decade of the output slope
        (runs/attempts/testmode_window.md).
-     - testmode bench, every corner (CI): window margin 249.5, 245.0, 43.3, 249.7 mV at tt,
-       ss_cold, ss_hot, ff_hot; slope error at most 0.771%, linear error at most 2.32%. Met; the
+     - testmode bench, every corner (CI): window margin 249.3, 244.9, 43.3, 249.6 mV at tt,
+       ss_cold, ss_hot, ff_hot; slope error at most 0.784%, linear error at most 2.33%. Met; the
        43 mV at ss_hot is thin and no mismatch run of the test mode exists.
    * - T4
      - Found by reading refgen for its size comments: the window replica's row selects (5 um at

@@ -29,7 +29,7 @@ Vatteroni et al., "Linear-Logarithmic CMOS Pixel With Tunable Dynamic Range".
 ## Results
 
 Figures of `signoff run signoff/amilog.toml` as CI ran it (`.ci/run`, empty HOME) on a clean
-clone of commit a570a69 on 2026-12-23, at each corner of the specification: tt (3.3 V, 27 C),
+clone of commit b4b572c on 2026-12-23, at each corner of the specification: tt (3.3 V, 27 C),
 ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C). The source column says
 which netlist a figure comes from. "Extracted core" means the gain stage (amplifier, feedback
 units and their switches) is its extraction from layout/core.py and the other blocks are
@@ -38,29 +38,27 @@ from .noise of each phase plus the kT/C of each sampling, because the circuit is
 log_fpn is the sigma over 20 mismatch samples at tt, and ls_delay the worst of 20 samples at
 ss_cold.
 
-That run ended SIGNOFF FAIL on one item: the column bench at ss_cold gave no figure, because
-its operating point did not converge after the window replica's current was raised
-(notes/017-column-operating-point-at-ss-cold.md). The column bench now takes a last retry with
-1e15 Ohm from every node to ground; its figure at ss_cold below comes from
-`signoff sim signoff/amilog.toml column --corner ss_cold` after that change. Every other row was
-met or stood on signoff/pending. The core's own configuration, signoff/core.toml, ended SIGNOFF
-PASS (DRC, LVS, extraction, core_settling).
+That run ended SIGNOFF OPEN: every row was met except the seven that stand on signoff/pending
+because the model, the sequencer's benches and its flow are not built. The column bench at
+ss_cold took its last retry, with 1e15 Ohm from every node to ground, after its operating point
+failed (notes/017-column-operating-point-at-ss-cold.md). The core's own configuration,
+signoff/core.toml, ended SIGNOFF PASS (DRC, LVS, extraction, core_settling).
 
 | row | bench.figure | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
-| log_slope | slope.slope_mv_dec | >= 90 and <= 210 mV/dec | 156.3 | 140.6 | 182.5 | 182.9 | extracted core | met |
-| knee_shift | knee.knee_ratio | >= 1.5 x | 3.861 | 2.17 | 6.648 | 6.923 | extracted core | met |
+| log_slope | slope.slope_mv_dec | >= 90 and <= 210 mV/dec | 156.28 | 140.64 | 182.49 | 182.9 | extracted core | met |
+| knee_shift | knee.knee_ratio | >= 1.5 x | 3.854 | 2.168 | 6.677 | 6.579 | extracted core | met |
 | dynamic_range | model.dr_db | >= 110 dB |  |  |  |  | not built | open |
 | chain_noise | noise.vn_out_uv | <= 400 uV | 263.6 | 246.2 | 272.2 | 285.9 | extracted core | met |
 | settling | settle.t_settle_ns | <= 300 ns | 179.2 | 197.8 | 227.2 | 167.8 | extracted core | met |
-| testmode_slope | testmode.slope_err_pct | <= 10 % | 0.571 | 0.563 | 0.771 | 0.375 | extracted core | met |
-| supply_current | supply.i_col_ua | <= 700 uA | 542.4 |  |  |  | extracted core | met |
+| testmode_slope | testmode.slope_err_pct | <= 10 % | 0.574 | 0.563 | 0.784 | 0.41 | extracted core | met |
+| supply_current | supply.i_col_ua | <= 700 uA | 542.36 |  |  |  | extracted core | met |
 | dynamic_range_120 | model.dr_db | >= 120 dB |  |  |  |  | not built | stretch, not built |
 | log_fpn | fpn.vout_log_mv | <= 8 mV | 6.606 (sigma, 20 samples) |  |  |  | extracted core | stretch, met |
 | function_typical | column_typ.min_decade_step_mv | >= 50 mV | 151.3 |  |  |  | extracted core | met |
-| function | column.min_decade_step_mv | >= 50 mV | 152.8 | 137.1 (signoff sim, with the last retry) | 178.9 | 179.7 | extracted core | met |
+| function | column.min_decade_step_mv | >= 50 mV | 152.8 | 137.1 | 178.9 | 179.6 | extracted core | met |
 | stability | loop.pm_deg | >= 60 deg | 71.31 | 72.69 | 72.01 | 66.59 | extracted core | met |
-| startup | startup.t_ready_us | <= 20 us | 9.8 | 9.81 | 9.8 | 9.8 | extracted core | met |
+| startup | startup.t_ready_us | <= 20 us | 9.81 | 9.8 | 9.8 | 9.81 | extracted core | met |
 | model_agreement | model.slope_err_pct | <= 5 % |  |  |  |  | not built | open |
 | logic_bench | seq_tb.failures | <= 0  |  |  |  |  | not built | open |
 | logic_reset | seq_reset.unknown_outputs | <= 0  |  |  |  |  | not built | open |
@@ -68,12 +66,12 @@ PASS (DRC, LVS, extraction, core_settling).
 | flow_setup_slack | seq_flow.setup_slack_ns | >= 0 ns |  |  |  |  | not built | open |
 | flow_hold_slack | seq_flow.hold_slack_ns | >= 0 ns |  |  |  |  | not built | open |
 | row_select_drop | readout.rs_drop_mv | <= 10 mV | 2.206 | 5.967 | 6.933 | 1.556 | schematic | met |
-| hold_ringing | hold.hold_ring_pct | <= 1 % | 0.237 | 0.262 | 0.324 | 0.274 | extracted core | met |
-| testin_stability | loop_aux.testin_pm_deg | >= 60 deg | 61.36 | 60.27 | 61.67 | 64.40 | schematic | met |
-| testin_pin_settling | loop_aux.tau_pin_ms | <= 0.3 ms | 0.2238 | 0.2057 | 0.2538 | 0.2584 | schematic | met |
-| vcm_buffer_peaking | loop_aux.vcm_peaking_db | <= 1 dB | 0 | 0 | 0 | 0 | schematic | met |
-| testmode_linear | testmode.linear_gain_err_pct | >= -10 and <= 10 % | 2.32 | 1.58 | 0.21 | -1.88 | extracted core | met |
-| testmode_window | testmode.window_margin_mv | >= 0 mV | 249.5 | 245.0 | 43.3 | 249.7 | extracted core | met |
+| hold_ringing | hold.hold_ring_pct | <= 1 % | 0.2368 | 0.2615 | 0.3243 | 0.2739 | extracted core | met |
+| testin_stability | loop_aux.testin_pm_deg | >= 60 deg | 63.58 | 62.49 | 64.01 | 66.64 | schematic | met |
+| testin_pin_settling | loop_aux.tau_pin_ms | <= 0.3 ms | 0.2238 | 0.2057 | 0.2537 | 0.2579 | schematic | met |
+| vcm_buffer_peaking | loop_aux.vcm_peaking_db | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | schematic | met |
+| testmode_linear | testmode.linear_gain_err_pct | >= -10 and <= 10 % | 2.33 | 1.57 | 0.27 | -1.71 | extracted core | met |
+| testmode_window | testmode.window_margin_mv | >= 0 mV | 249.3 | 244.9 | 43.3 | 249.6 | extracted core | met |
 | ls_delay | ls.t_delay_ns | <= 20 ns |  | 2.795 (worst of 20 samples) |  |  | schematic | met |
 
 ![Output against photocurrent at tt](doc/column_typical.png)
@@ -157,30 +155,33 @@ blocks are not drawn. A figure of the model will say so when the model exists.
 
 ## CI time
 
-The CI run of the table took 2117 s on 8 cores, over the 1800 s that the project aims at:
-pytest 1 s, `signoff run signoff/amilog.toml` 2076 s for its spec check, signoff/core.toml about
-40 s. The run times below are from that run's folders (first to last file of each run), and they
-overlap because signoff runs them side by side; a sequenced bench counts both of its passes. The
-test mode alone is a third of the simulation time: its log decades at TINT 3 and their
-photodiode reference frames simulate 29.4 ms of the column with the tester on the kit's pad cell.
+The CI run of the table took 1520 s on 8 cores: pytest under 1 s, `signoff run
+signoff/amilog.toml` 1485 s for its spec check, signoff/core.toml about 40 s. The run times
+below are from that run's folders (first to last file of each run), 11,360 s in all; they
+overlap because signoff runs them side by side, and knee and column_typ run their V_LOG parts in
+parallel inside one run. A sequenced bench counts both of its passes. The test mode simulates
+29.4 ms of the column with the tester on the kit's pad cell at each corner.
 
 | bench | corners | seconds (sum of runs) | longest run |
 |---|---|---|---|
-| column | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1529 | 454 |
-| column_typ | tt (1 run) | 665 | 665 |
-| fpn | tt (20 runs) | 1730 | 102 |
-| hold | ff_hot, ss_cold, ss_hot, tt (4 runs) | 176 | 46 |
-| knee | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2845 | 859 |
-| loop | ff_hot, ss_cold, ss_hot, tt (4 runs) | 208 | 60 |
-| loop_aux | ff_hot, ss_cold, ss_hot, tt (4 runs) | 696 | 182 |
-| ls | ss_cold (20 runs) | 47 | 3 |
-| noise | ff_hot, ss_cold, ss_hot, tt (4 runs) | 236 | 82 |
-| readout | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1 | 0 |
-| settle | ff_hot, ss_cold, ss_hot, tt (4 runs) | 610 | 198 |
-| slope | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1227 | 404 |
-| startup | ff_hot, ss_cold, ss_hot, tt (4 runs) | 306 | 90 |
-| supply | tt (1 run) | 97 | 97 |
-| testmode | ff_hot, ss_cold, ss_hot, tt (4 runs) | 5387 | 1582 |
+| column | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1252 | 480 |
+| column_typ | tt (1 run) | 385 | 385 |
+| fpn | tt (20 runs) | 1320 | 82 |
+| hold | ff_hot, ss_cold, ss_hot, tt (4 runs) | 185 | 48 |
+| knee | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2332 | 886 |
+| loop | ff_hot, ss_cold, ss_hot, tt (4 runs) | 296 | 81 |
+| loop_aux | ff_hot, ss_cold, ss_hot, tt (4 runs) | 681 | 188 |
+| ls | ss_cold (20 runs) | 45 | 3 |
+| noise | ff_hot, ss_cold, ss_hot, tt (4 runs) | 329 | 94 |
+| readout | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2 | 1 |
+| settle | ff_hot, ss_cold, ss_hot, tt (4 runs) | 415 | 105 |
+| slope | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1033 | 291 |
+| startup | ff_hot, ss_cold, ss_hot, tt (4 runs) | 295 | 89 |
+| supply | tt (1 run) | 76 | 76 |
+| testmode | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2714 | 867 |
+
+The CI run of commit a570a69 took 2117 s (15,760 s of run time). The long decks then stepped at
+most 1 us and the logic pass carried the 13 level shifters (notes/018-ci-time-step-and-logic-load.md).
 
 ## Repository
 

@@ -79,6 +79,16 @@ signoff/core.toml, ended SIGNOFF PASS (DRC, LVS, extraction, core_settling).
 The plot is the record of `make typical` (runs/typical/20261223-1919.md): extracted core, tt,
 27 C, 1 ms, gain 1. The dotted lines are the dark outputs.
 
+Records of the runs outside CI (the benches that hold the gain stage run its extraction):
+
+- runs/crossings/20261223-2200.log, `make crossings`: each block's shortest bench at ff 3.0 V
+  70 C, ff 3.6 V 0 C, ss with bcs passives and ff with wcs passives; every row met.
+- runs/corners/20261223-2315.md, `make corners`: the typical run at six corners, function 135.5
+  to 177.2 mV (doc/corners.png).
+- runs/mismatch/20261223-2228.md, `make mismatch`: gain error sigma 0.038% at gain 1 and 0.085%
+  at gain 4 over 20 samples, output offset sigma 5.0 and 14.9 mV; the typical run over 3 samples,
+  function 151.1 to 151.4 mV (doc/mismatch.png).
+
 ## Ports
 
 | port | level | function |

@@ -3,10 +3,10 @@
 A deck with a `.if (pass == 1)` branch runs in two passes: the logic first, then the column with
 the logic replayed. The sequencer has no analog input, so its drivers' waveforms do not depend on
 the column. Pass 1 co-simulates the RTL (d_cosim with Icarus) with its kit drivers, its route
-and the level shifters' input capacitance as load, and records each driver's output. Pass 2 drives the
-same route from those waveforms into the column. A coupled run stalled at switching edges,
-because d_cosim can't abandon a time step that ngspice later rejects (notes/004). Other decks
-run in one pass.
+and the level shifters' input capacitance as load, and records each driver's output. Pass 2
+drives the same route from those waveforms into the column. A coupled run stalled at switching
+edges, because d_cosim can't abandon a time step that ngspice later rejects (notes/004). Other
+decks run in one pass.
 
 A deck with a line `.param vlog_run=...` is run once for each V_LOG of its entry in PARTS, in
 parallel, each in its own folder (vlog_2v4 and so on). The frames at one V_LOG do not depend on

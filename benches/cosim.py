@@ -71,8 +71,11 @@ def part_folder(folder, vlog):
     return os.path.join(folder, "vlog_" + vlog.replace(".", "v"))
 
 
-def deck(bench, folder, stage, name, option="", vlog=None):
-    """The bench deck for one pass, with the corner's header and cells in front."""
+def deck(bench, folder, stage, name, option="", vlog=None, edits=None):
+    """The bench deck for one pass, with the corner's header and cells in front.
+
+    Each of `edits` replaces one line of the deck that must occur exactly once.
+    """
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
@@ -84,18 +87,22 @@ def deck(bench, folder, stage, name, option="", vlog=None):
         body, count = re.subn(r"^\.param vlog_run=.*$", f".param vlog_run={vlog}", body, flags=re.MULTILINE)
         if count != 1:
             sys.exit(f"{bench}.sp needs exactly one .param vlog_run line")
+    for old, new in (edits or {}).items():
+        body, count = re.subn(rf"^{re.escape(old)}$", new, body, flags=re.MULTILINE)
+        if count != 1:
+            sys.exit(f"{bench}.sp needs exactly one line '{old}', found {count}")
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(f"{title}\n{header}\n{option}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
     return path
 
 
-def simulate(bench, folder, stage, name, vlog=None):
+def simulate(bench, folder, stage, name, vlog=None, edits=None):
     """Run one pass; a stalled run is retried with another relative tolerance, then with rshunt."""
     options = [""] + [f".option reltol={value}" for value in RETRY_RELTOL] + [LAST_RETRY]
     for attempt, option in enumerate(options):
         label = name if attempt == 0 else f"{name}_retry{attempt}"
-        path = deck(bench, folder, stage, label, option, vlog)
+        path = deck(bench, folder, stage, label, option, vlog, edits)
         log = path[:-3] + ".log"
         environment = dict(os.environ, PDK="ihp-sg13g2")
         with open(log, "w") as handle:

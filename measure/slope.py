@@ -36,3 +36,34 @@ def local_slopes(currents, volts):
     if np.any(steps == 0):
         raise MeasureError("two consecutive currents are equal, so their slope is undefined")
     return 1e3 * np.diff(volts) / steps
+
+
+def band_top(currents, volts, reference_mv_dec, start, band=0.2, usable=None):
+    """Highest current up to which the response stays logarithmic, walking up from `start`.
+
+    Each step to the next current must keep the local slope within `band` of the reference
+    slope, and land on a usable (unclipped) output. The current of the last point reached is
+    returned. Currents must be strictly ascending and `start` must be one of them.
+    """
+    decades, volts = _pair(currents, volts)
+    currents = np.asarray(currents, dtype=float)
+    if np.any(np.diff(decades) <= 0):
+        raise MeasureError("currents must be strictly ascending")
+    if not np.isfinite(reference_mv_dec) or reference_mv_dec == 0:
+        raise MeasureError(f"the reference slope must be finite and non-zero, got {reference_mv_dec}")
+    if not 0 < band < 1:
+        raise MeasureError(f"the band must lie between 0 and 1, got {band}")
+    usable = np.ones(currents.size, dtype=bool) if usable is None else np.asarray(usable, dtype=bool)
+    if usable.shape != currents.shape:
+        raise MeasureError(f"{currents.size} currents but {usable.size} usable flags")
+    matches = np.flatnonzero(np.isclose(currents, start, rtol=1e-9, atol=0.0))
+    if matches.size != 1:
+        raise MeasureError(f"the start current {start:.3g} A is not one of the currents")
+    index = int(matches[0])
+    if not usable[index]:
+        raise MeasureError(f"the output at the start current {start:.3g} A is not usable")
+
+    ratios = local_slopes(currents, volts) / reference_mv_dec
+    while index + 1 < currents.size and usable[index + 1] and abs(ratios[index] - 1) <= band:
+        index += 1
+    return float(currents[index])

@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/amilog.toml
 GAIN    ?= 4
 
-.PHONY: all setup rtl sizing typical testmode test core layout corners mismatch crossings
+.PHONY: all setup rtl sizing typical testmode test core layout corners mismatch crossings model
 
 all: rtl
 
@@ -64,6 +64,13 @@ mismatch: setup rtl layout
 	@mkdir -p build
 	$(SIGNOFF) sim runs/mismatch/mismatch.toml column_typ gain --corner tt -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1 || true
 	$(PYTHON) benches/sweep_report.py mismatch build/mismatch "signoff sim runs/mismatch/mismatch.toml column_typ gain --corner tt" build/mismatch.log
+
+# MODEL
+# the model fitted and run at every corner, with its curve and record
+model: setup rtl layout
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) --out build/model > build/model.log 2>&1 || true
+	$(PYTHON) benches/model_report.py build/model "signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot" build/model.log
 
 # each block's shortest bench at the crossings of the ranges
 crossings: setup rtl layout

@@ -6,10 +6,9 @@ ways, follower, node capacitance, reset release, dark pixels, window levels), th
 parameters are fitted from those runs alone. The column deck benches/model_column.sp is the
 transistor run that the model's slope is held against; nothing of it enters the fit.
 
-Usage: python3 benches/model.py, as a signoff command bench. With --folder DIR it writes the
-dynamic range curve's data to DIR as well (make model).
+Usage: python3 benches/model.py, as a signoff command bench. It leaves the dynamic range curve
+in range.txt of its run folder for make model.
 """
-import argparse
 import math
 import os
 import re
@@ -37,6 +36,7 @@ DR_CLOCK_NS = 1e7 / 10240  # 10 ms in 10 units of 1024 cycles
 LOAD_FIT_SPAN = (0.8, 3.3)  # node levels of the load fit, V
 LOG_SPAN = (5e-12, 1e-7)    # currents around the compared slope, A, weighed LOG_WEIGHT times
 LOG_WEIGHT = 4.0
+DARK_TOP = 2.9              # a dark pixel stays between V_LOG and this level, and weighs as much
 FIGURE = re.compile(r"^([a-z_0-9.]+) = (\S+)$", re.MULTILINE)
 
 
@@ -105,11 +105,11 @@ def softplus(x):
 
 def diode_current(w, params, u_t):
     """One load diode at drop w, EKV form, with the junction of its drain in its well."""
-    i_spec, v_th, n_slope, i_well = params
+    i_spec, v_th, n_slope, i_well, m_well = params
     pinch = (w - v_th) / n_slope
     forward = i_spec * softplus(pinch / (2 * u_t)) ** 2
     reverse = i_spec * softplus((pinch - w) / (2 * u_t)) ** 2
-    return forward - reverse + i_well * (1 - np.exp(-w / u_t))
+    return forward - reverse + i_well * (1 - np.exp(-w / (m_well * u_t)))
 
 
 def load_current(node, vlog, params, leak, u_t):
@@ -121,7 +121,10 @@ def fit_loads(sweeps, u_t):
 
     The residual is asinh(I / 1 fA), logarithmic over the decades and linear through zero, so the
     leak near zero bias counts as well as the log region. The decades around the compared slope
-    weigh more, because a single slope factor cannot follow both them and strong inversion.
+    and the levels that a dark pixel crosses weigh more, because a single slope factor cannot
+    follow them and strong inversion alike. The well junction's ideality is fitted too: the
+    reverse current grows by about a decade for 0.27 V of stack, which neither the channel nor
+    an ideal junction gives.
     """
     nodes, vlogs, currents = [], [], []
     for vlog, (node, current) in sweeps.items():
@@ -131,19 +134,21 @@ def fit_loads(sweeps, u_t):
         currents.append(current[keep])
     node, vlog, current = map(np.concatenate, (nodes, vlogs, currents))
     scale = 1e-15
-    weight = np.where((current > LOG_SPAN[0]) & (current < LOG_SPAN[1]), LOG_WEIGHT, 1.0)
+    compared = (current > LOG_SPAN[0]) & (current < LOG_SPAN[1])
+    dark = (node > vlog) & (node < DARK_TOP)
+    weight = np.where(compared | dark, LOG_WEIGHT, 1.0)
 
     def unpack(x):
-        return (10.0 ** x[0], x[1], x[2], 10.0 ** x[3]), x[4] * scale
+        return (10.0 ** x[0], x[1], x[2], 10.0 ** x[3], x[5]), x[4] * scale
 
     def residual(x):
         params, leak = unpack(x)
         return weight * (np.arcsinh(load_current(node, vlog, params, leak, u_t) / scale)
                          - np.arcsinh(current / scale))
 
-    start = np.array([-7.0, 0.6, 1.3, -19.0, 0.0])
-    result = least_squares(residual, start, bounds=([-10, 0.2, 1.0, -26, -1e4], [-4, 1.2, 2.5, -12, 1e4]),
-                           x_scale=[1, 0.1, 0.1, 1, 1], max_nfev=2000)
+    start = np.array([-7.0, 0.6, 1.3, -19.0, 0.0, 1.5])
+    result = least_squares(residual, start, bounds=([-10, 0.2, 1.0, -26, -1e4, 1.0], [-4, 1.2, 2.5, -10, 1e4, 4.0]),
+                           x_scale=[1, 0.1, 0.1, 1, 1, 0.1], max_nfev=3000)
     if not result.success:
         sys.exit(f"load fit failed: {result.message}")
     params, leak = unpack(result.x)
@@ -175,7 +180,7 @@ def fit(runs, folder, temp):
         sweeps[float(vlog)] = (plot["v(v_ph)"], plot["i(i_load)"])
         if vlog == VLOG_SLOPE:
             follower, follower_error = fit_follower(plot["v(v_ph)"], plot["v(v_col)"])
-    (i_spec, v_th, n_slope, i_well), leak, load_error = fit_loads(sweeps, u_t)
+    (i_spec, v_th, n_slope, i_well, m_well), leak, load_error = fit_loads(sweeps, u_t)
 
     levels = np.array([2.8, 2.2, 1.6])
     capacitance = np.array(need(pixel, [f"c_node_ff_{level}" for level in levels], "model_pixel")) * 1e-15
@@ -190,7 +195,8 @@ def fit(runs, folder, temp):
     params = {
         "TEMP_C": temp, "VDD": float(os.environ["SIGNOFF_VDD"]),
         "C_PIXEL": c_mid, "C_SLOPE": c_slope,
-        "I_SPEC": i_spec, "V_TH": v_th, "N_SLOPE": n_slope, "I_WELL": i_well, "I_LEAK": leak,
+        "I_SPEC": i_spec, "V_TH": v_th, "N_SLOPE": n_slope, "I_WELL": i_well, "M_WELL": m_well,
+        "I_LEAK": leak,
         "V_RELEASE": release_mv * 1e-3, **follower,
         "V_CM": v_cm, "V_WINDOW": v_window,
         "GAIN_ERR": gain_1 - 1, "OFFSET": offset_1 * 1e-3,
@@ -205,7 +211,7 @@ def run_model(folder, params, frames, name):
     """The sequencer and the model in Icarus, one frame for each line of the plan."""
     with open(os.path.join(folder, "model_params.svh"), "w") as handle:
         handle.write("// written by benches/model.py from the block runs of this corner\n")
-        handle.write(",\n".join(f"  .{key}({value!r})" for key, value in params.items()) + "\n")
+        handle.write(",\n".join(f"  .{key}({float(value)!r})" for key, value in params.items()) + "\n")
     plan = os.path.join(folder, f"{name}_plan.txt")
     with open(plan, "w") as handle:
         for tint, clock_ns, vlog, current in frames:
@@ -235,9 +241,6 @@ def column_outputs(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--folder", help="also write the dynamic range curve here")
-    args = parser.parse_args()
     folder = os.environ["SIGNOFF_DIR"]
     temp = float(os.environ["SIGNOFF_TEMP"])
 
@@ -262,11 +265,10 @@ def main():
         high = slope.band_top(currents, lit["v_out"], log_slope, start, 0.2, lit["clipped"] == 0)
     except MeasureError as error:
         sys.exit(f"dynamic range: {error}")
-    if args.folder:
-        np.savetxt(os.path.join(args.folder, f"range_{os.environ['SIGNOFF_CORNER']}.txt"),
-                   np.column_stack([currents, lit["v_out"], signal, noise, lit["clipped"]]),
-                   header=f"dark {dark['v_out']:.6f} low {low:.6e} high {high:.6e} slope {log_slope:.3f}\n"
-                          "current_a v_out_v signal_v noise_v clipped")
+    np.savetxt(os.path.join(folder, "range.txt"),
+               np.column_stack([currents, lit["v_out"], signal, noise, lit["clipped"]]),
+               header=f"temp {temp:g} vlog {VLOG_DR} dark {dark['v_out']:.6f} low {low:.6e} "
+                      f"high {high:.6e} slope {log_slope:.3f}\ncurrent_a v_out_v signal_v noise_v clipped")
 
     # SLOPE AGAINST THE TRANSISTORS
     # 1 ms frames at V_LOG 3.0 V as the column deck runs them, 20 pA and 20 nA

@@ -17,7 +17,8 @@ module amilog_column #(
   parameter real I_SPEC     = 1e-7,     // specific current, A
   parameter real V_TH       = 0.65,     // threshold magnitude, V
   parameter real N_SLOPE    = 1.3,      // subthreshold slope factor
-  parameter real I_WELL     = 1e-18,    // saturation current of the drain-to-well junction, A
+  parameter real I_WELL     = 1e-15,    // saturation current of the drain-to-well junction, A
+  parameter real M_WELL     = 2.0,      // its ideality factor
   parameter real I_LEAK     = 0.0,      // other junction leakage out of the node, A
 
   // RESET AND READOUT
@@ -101,7 +102,7 @@ module amilog_column #(
 
   // Both diodes carry the same current and obey the same law, so each drops half the stack.
   function automatic real diode_current(input real w);
-    diode_current = channel_forward(w) - channel_reverse(w) + I_WELL * (1.0 - $exp(-w / U_T));
+    diode_current = channel_forward(w) - channel_reverse(w) + I_WELL * (1.0 - $exp(-w / (M_WELL * U_T)));
   endfunction
 
   function automatic real load_current(input real node, input real vlog);
@@ -113,7 +114,7 @@ module amilog_column #(
     real w;
     w = (vlog - node) / 2.0;
     load_noise_rate = Q * (channel_forward(w) + channel_reverse(w)
-                           + I_WELL * (1.0 + $exp(-w / U_T))) / 2.0 + Q * magnitude(I_LEAK);
+                           + I_WELL * (1.0 + $exp(-w / (M_WELL * U_T)))) / 2.0 + Q * magnitude(I_LEAK);
   endfunction
 
   function automatic real load_conductance(input real node, input real vlog);

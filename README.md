@@ -200,6 +200,7 @@ most 1 us and the logic pass carried the 13 level shifters (notes/018-ci-time-st
 | spice/ | one block a file, hand-written subcircuits with the reason for each size |
 | benches/ | ngspice decks and their post scripts, shared includes in benches/include/ |
 | rtl/ | the sequencer and its co-simulation wrapper |
+| flow/ | the sequencer's configuration for the kit's OpenROAD flow, its SDC and the bench that runs and times it |
 | sizing/ | gm/ID tables made with ngspice |
 | measure/ | raw reader, slope, knee, settling, SNR crossing, frame sampling |
 | tests/ | pytest on waveforms the project writes (tests/cases/) |

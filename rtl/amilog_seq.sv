@@ -188,10 +188,11 @@ module amilog_seq (
 
     case (phase_next)
       // At rest every sampling plate and the auto-zero switch are closed, so no capacitor floats.
-      // They close one cycle after XFER has opened, because the two sides must never overlap.
+      // They close one cycle after XFER has opened, because the two sides must never overlap, and
+      // stay closed when FINISHED gives way to idle.
       IDLE, FINISHED: begin
         rst_px_next = 1'b1;
-        if (phase == phase_next) begin
+        if (phase != TRANSFER) begin
           shs_next = 1'b1;
           shr_next = 1'b1;
           xs_next  = 1'b1;

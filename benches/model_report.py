@@ -2,9 +2,14 @@ import datetime
 import glob
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import MeasureError  # noqa: E402
+from measure.knee import knee  # noqa: E402
 
 import matplotlib
 matplotlib.use("Agg")
@@ -14,6 +19,37 @@ FIGURE = re.compile(r"^([a-z_0-9.]+) = (\S+)$", re.MULTILINE)
 SHOWN = ["dr_db", "dr_low_a", "dr_high_a", "dr_log_slope_mv_dec", "slope_err_pct", "slope_model_mv_dec",
          "slope_column_mv_dec", "dark_model_v_vlog3v0", "dark_pixel_v_vlog3v0", "dark_model_v_vlog2v4",
          "dark_pixel_v_vlog2v4", "dark_err_mv", "load_fit_rms_np", "follower_fit_max_mv"]
+
+KNEE_CURRENTS = 0.1e-12 * 10.0 ** (np.arange(13) / 3)  # 0.1 pA to 1 nA, three a decade
+KNEE_VLOGS = np.round(np.arange(2.4, 3.01, 0.1), 2)
+
+
+def knee_sweep(folder):
+    """Knee against V_LOG at 1 ms and gain 1, from the model fitted in that run folder.
+
+    The model's binary and parameters are the run's own, so this is the model at that corner.
+    """
+    folder = os.path.abspath(folder)
+    plan = os.path.join(folder, "knee_plan.txt")
+    with open(plan, "w") as handle:
+        for vlog in KNEE_VLOGS:
+            for current in [0.0, *KNEE_CURRENTS]:
+                handle.write(f"1 1000.0 {vlog} {current:.6e} 1\n")
+    frames = os.path.join(folder, "knee_frames.txt")
+    result = subprocess.run(["vvp", "-n", os.path.join(folder, "model_tb"), f"+plan={plan}", f"+out={frames}"],
+                            capture_output=True, text=True, cwd=folder)
+    if result.returncode != 0:
+        return f"model knee run failed: {result.stdout.strip()[-300:]}"
+    table = np.genfromtxt(frames, names=True)["v_out"].reshape(len(KNEE_VLOGS), -1)
+    knees = []
+    for row in table:
+        try:
+            found = knee(KNEE_CURRENTS, row[1:], row[0])
+        except MeasureError as error:
+            return f"knee: {error}"
+        knees.append((found.current, found.bound))
+    return knees
+
 
 out, command = sys.argv[1], sys.argv[2]
 printed = open(sys.argv[3]).read() if len(sys.argv) > 3 else ""
@@ -36,9 +72,11 @@ for folder in runs:
         words = handle.readline().lstrip("# ").split()
     header = dict(zip(words[::2], map(float, words[1::2])))
     results[name] = (header, np.loadtxt(curve), dict(FIGURE.findall(text)))
+knees = {name: knee_sweep(os.path.join(out, "spec", "model", name))
+         for name, result in results.items() if not isinstance(result, str)}
 
 # PLOT
-figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100)
+figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=80)
 for name, result in results.items():
     if isinstance(result, str):
         continue
@@ -64,6 +102,22 @@ figure.suptitle("make model: response and SNR at 10 ms, V_LOG 2.4 V, gain 1 (mod
 figure.tight_layout()
 figure.savefig("doc/model_range.png")
 
+figure, axis = plt.subplots(figsize=(4.5, 3.4), dpi=100)
+for name, found in knees.items():
+    if isinstance(found, str):
+        continue
+    values = np.array([current for current, _ in found])
+    axis.semilogy(KNEE_VLOGS, values, "o-", markersize=3, linewidth=1, label=name)
+    bounded = np.array([bound is not None for _, bound in found])
+    axis.semilogy(KNEE_VLOGS[bounded], values[bounded], "x", color="black", markersize=6)
+axis.set_xlabel("V_LOG (V)")
+axis.set_ylabel("knee photocurrent (A)")
+axis.grid(True, which="both", linewidth=0.3)
+axis.legend(fontsize=6)
+axis.set_title("make model: knee at 1 ms, gain 1 (model; x: bound of the range)", fontsize=8)
+figure.tight_layout()
+figure.savefig("doc/model_knee.png")
+
 # RECORD
 now = datetime.datetime.now()
 os.makedirs(os.path.join("runs", "model"), exist_ok=True)
@@ -79,6 +133,19 @@ with open(record, "w") as handle:
         cells = [result[2].get(figure_name, "-") if not isinstance(result, str) else "failed"
                  for result in results.values()]
         handle.write(f"| {figure_name} | " + " | ".join(cells) + " |\n")
+    handle.write("\n## Knee against V_LOG\n\nModel at 1 ms, gain 1, three currents a decade from 0.1 pA "
+                 "to 1 nA; the knee as the knee bench takes it (10% below the line through the two lowest "
+                 "currents). A bound means the knee lies outside the currents run.\n\n")
+    handle.write("| V_LOG | " + " | ".join(knees) + " |\n|---|" + "---|" * len(knees) + "\n")
+    for index, vlog in enumerate(KNEE_VLOGS):
+        cells = []
+        for found in knees.values():
+            if isinstance(found, str):
+                cells.append(found)
+            else:
+                current, bound = found[index]
+                cells.append(f"{current:.3g} A" + (f" ({bound})" if bound else ""))
+        handle.write(f"| {vlog:.1f} V | " + " | ".join(cells) + " |\n")
     for name, result in results.items():
         handle.write(f"\n## {name}\n\n")
         if isinstance(result, str):
@@ -100,3 +167,4 @@ with open(record, "w") as handle:
         handle.write("\n## Printed by the command\n\n```\n" + printed.strip() + "\n```\n")
 print(record)
 print("doc/model_range.png")
+print("doc/model_knee.png")

@@ -118,10 +118,11 @@ extracted gain stage.
    * - S3
      - A short linear frame would start before the test line had settled at the new current.
      - medium
-     - Before each linear integration the pixel is held in reset with TEST on for TINT x 4096
-       cycles (4.1 ms at TINT 1 and 1 MHz). From idle the test line must fall about 0.4 V on the
-       tester's 20 pA, which takes about 3 ms. With 1024 cycles the 20 pA frame read low and the
-       linear error was 35% at tt.
+     - Before each linear integration the pixel is held in reset with TEST on for TINT x 1024
+       cycles (1 ms at TINT 1 and 1 MHz). The hold was first 4096 cycles, because from idle the
+       test line had to fall about 0.4 V on the tester's 20 pA (about 3 ms, and with 1024 cycles
+       the linear error was 35% at tt). Since the test input holds the pin (L5) the line settles in
+       tens of microseconds, and the hold went back to 1024 cycles (L4).
      - As S2.
    * - S4
      - Nothing defined who changes V_LOG, GAIN, OSEL and TINT between the linear and log test

@@ -119,7 +119,9 @@ requirements.txt):
 | `make typical` | the whole column with its sequencer at tt, 27 C, V_LOG 2.4, 2.7 and 3.0 V, 1 ms, dark to 1 uA; writes a record in runs/typical/ and doc/column_typical.png |
 | `make test` | draws the core, runs pytest on the measurements, then `signoff run` whole on each configuration in signoff/ (amilog.toml, core.toml) |
 
-`make testmode GAIN=4` runs the tester sequence alone at tt. `make sizing` writes the gm/ID
+`make model` fits and runs the model at the four corners and writes a record in runs/model/,
+doc/model_range.png (response and SNR at 10 ms) and doc/model_knee.png (knee against V_LOG, from
+the model). `make testmode GAIN=4` runs the tester sequence alone at tt. `make sizing` writes the gm/ID
 tables to build/sizing/. `make core` draws the gain stage, signs it off and runs the column's
 settling on its extraction. `make corners` and `make mismatch` run the typical run over corners
 (runs/crossings/crossings.toml adds the crossings of the ranges) or over mismatch samples
@@ -137,7 +139,43 @@ The gain stage is drawn (layout/core.py, `make core`) and checked by `signoff ru
 signoff/core.toml` (DRC, LVS, its extraction and the row core_settling on the gain stage alone).
 Every column bench simulates its extraction while the other blocks stay schematics, and
 signoff's own wording ("met on the schematic") counts that as a schematic run because the other
-blocks are not drawn. A figure of the model will say so when the model exists.
+blocks are not drawn. The rows dynamic_range and model_agreement are figures of the model, fitted
+from those same netlists.
+
+## The model
+
+model/amilog_column.sv is a real-number SystemVerilog model of the column from the photodiode node
+to the ADC load. It is event driven: at each switch edge it integrates the node from the last edge
+(backward Euler on C dV/dt = I_load - I_photo - I_dark - I_test) and carries the node's noise
+variance beside it, so the reset kT/C, the shot noise of signal and dark current and the loads'
+own noise come out of one equation. Its parts:
+
+- photodiode node: 10 fF of photodiode plus the pixel's own capacitance (about 6.4 fF, read by an
+  AC run), dark current 1 fA at 27 C doubling every 8 C;
+- load stack: two equal diodes in their own wells, each taking half the stack, in the EKV form
+  with the forward and reverse channel currents and the junction of the drain in its well, so
+  the law holds in both directions and a dark pixel at 70 C is described;
+- reset to VRST with its release step, follower and row select (gain, its change with level, and
+  the floor of the column sink), CDS with the reset sampled with the reset on;
+- gain stage with its measured gain error and offset, the window, the output range 0.3 V to
+  VDD - 0.4 V, and the chain noise of the noise bench.
+
+The bench `model` (benches/model.py) fits the model at each corner from block runs made through
+that corner's netlists: the pixel (benches/model_pixel.sp: node current against node level at
+V_LOG 3.0 and 2.4 V, follower, node capacitance, reset release, window levels, and two dark pixels
+run for 10 ms), the gain stage at gain 1 (benches/gain.sp) and the chain's .noise
+(benches/noise.sp). It then runs the sequencer and the model in Icarus (benches/model_tb.sv) and
+prints the dynamic range at 10 ms and V_LOG 2.4 V, from the photocurrent where SNR = 1 to the top
+of the band where the local slope stays within 20% of the log slope and the output is unclipped.
+The transistor column (benches/model_column.sp, 20 pA and 20 nA frames at V_LOG 3.0 V, gain 1,
+1 ms) gives the slope that the model's is held against; it enters no fit. The model's dark pixel
+is printed against the transistor pixel's at both V_LOG.
+
+The sequencer's own benches are Icarus runs around the RTL and the model: seq_tb checks every
+frame against the frame table and the model's output rising with light, and seq_reset counts
+unknown outputs after a reset with every input unknown (benches/logic.py). seq_flow runs the
+sequencer through the kit's OpenROAD flow at 10 MHz with its slow and fast corners and times the
+routed netlist with a 5% derate, one corner at a time (flow/).
 
 ## How the benches run
 
@@ -200,6 +238,7 @@ most 1 us and the logic pass carried the 13 level shifters (notes/018-ci-time-st
 | spice/ | one block a file, hand-written subcircuits with the reason for each size |
 | benches/ | ngspice decks and their post scripts, shared includes in benches/include/ |
 | rtl/ | the sequencer and its co-simulation wrapper |
+| model/ | the real-number model of the column |
 | flow/ | the sequencer's configuration for the kit's OpenROAD flow, its SDC and the bench that runs and times it |
 | sizing/ | gm/ID tables made with ngspice |
 | measure/ | raw reader, slope, knee, settling, SNR crossing, frame sampling |

@@ -4,11 +4,12 @@ AMILOG log-region output over mismatch, 2 nA referred to V_CM, V_LOG 3.0 V, gain
 .include $ROOT/benches/include/column_bench.inc
 .include $ROOT/benches/include/controls.inc
 
-* 2 nA from the start, a settling frame and the frame that is read
+* 2 nA from the start; the first frame is read, because it matches a frame that follows another
+* within 0.1 mV (notes/092)
 VLOGS VLOGS 0 3.0
 IPH PH 0 2n
 
-.tran 1u {tfirst + 2*tframe + 2*tclk} 0 10u
+.tran 1u {tfirst + tframe + 2*tclk} 0 10u
 
 .control
 set num_threads=1

@@ -9,6 +9,7 @@ transistor run that the model's slope is held against; nothing of it enters the 
 Usage: python3 benches/model.py, as a signoff command bench. It leaves the dynamic range curve
 in range.txt of its run folder for make model.
 """
+import concurrent.futures
 import math
 import os
 import re
@@ -80,21 +81,36 @@ def run_noise(folder):
                             capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=folder))
     if result.returncode != 0:
         sys.exit(f"noise.py failed: {result.stderr.strip()}")
-    with open(os.path.join(folder, "noise_figures.log"), "w") as handle:
+    figures_log = os.path.join(folder, "noise_figures.log")
+    with open(figures_log, "w") as handle:
         handle.write(result.stdout)
-    return log
+    return figures_log
 
 
 def run_blocks(folder):
-    """The four runs side by side would take four cores; they run one after another."""
-    runs = {}
-    runs["pixel"] = run_block("model_pixel", os.path.join(folder, "pixel"))
+    """The block runs and the column run, the three long ones side by side.
+
+    Each ngspice run keeps one thread, as the V_LOG parts of the knee bench do, so the bench
+    takes as long as its longest run (the column, about 45 s at tt).
+    """
+    runs = {"pixel": run_block("model_pixel", os.path.join(folder, "pixel"))}
     # Gain 1 alone: over gains 1 to 4 the gain error stays within 0.2% of its gain-1 value and the
     # offset grows with the gain (runs/mismatch), so the model scales the gain-1 figures.
-    runs["gain"] = run_block("gain", os.path.join(folder, "gain"), {"foreach g 1 2 3 4": "foreach g 1"})
-    run_noise(os.path.join(folder, "noise"))
-    runs["noise"] = os.path.join(folder, "noise", "noise_figures.log")
-    runs["column"] = run_block("model_column", os.path.join(folder, "column"))
+    jobs = {
+        "gain": lambda: run_block("gain", os.path.join(folder, "gain"), {"foreach g 1 2 3 4": "foreach g 1"}),
+        "noise": lambda: run_noise(os.path.join(folder, "noise")),
+        "column": lambda: run_block("model_column", os.path.join(folder, "column")),
+    }
+    failed = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {pool.submit(job): name for name, job in jobs.items()}
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                runs[futures[future]] = future.result()
+            except SystemExit as error:
+                failed.append(f"{futures[future]}: {error}")
+    if failed:
+        sys.exit("; ".join(sorted(failed)))
     return runs
 
 

@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/amilog.toml
 GAIN    ?= 4
 
-.PHONY: all setup rtl sizing typical testmode test core layout corners mismatch crossings model
+.PHONY: all setup rtl sizing typical testmode test core layout corners mismatch crossings model datasheet
 
 all: rtl
 
@@ -78,6 +78,18 @@ crossings: setup rtl layout
 	$(SIGNOFF) sim runs/crossings/crossings.toml readout loop settle hold loop_aux noise ls startup \
 	    --corner ff_hot_3v0,ff_cold_3v6,ss_cold_bcs,ff_hot_wcs -j $(JOBS) --out build/crossings \
 	    2>&1 | tee runs/crossings/$$(date +%Y%m%d-%H%M).log
+
+# DATASHEET
+# The table and plots come from the last sign-off run in build/signoff. Where a configuration's
+# values.csv is missing, its sign-off runs first (about half an hour for amilog). A run that ends in
+# FAIL still leaves its figures, and the datasheet states its verdict.
+SIGNOFF_VALUES := build/signoff/core/spec/values.csv build/signoff/amilog/spec/values.csv
+
+datasheet: setup $(SIGNOFF_VALUES)
+	$(PYTHON) benches/datasheet.py
+
+build/signoff/%/spec/values.csv: | setup rtl layout
+	$(SIGNOFF) run signoff/$*.toml || test -f $@
 
 # TESTS
 # every configuration in signoff/ is run, and a failed one fails the target after the others ran

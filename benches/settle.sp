@@ -68,6 +68,7 @@ CADC vout 0 2p
 set noaskquit
 save v(vout) v(vcm) v(x)
 tran 0.1n 2600n 0 0.2n
+write settle.raw v(vout)
 
 * LEVELS
 meas tran v_az find v(vout) at=1890n

@@ -118,6 +118,7 @@ requirements.txt):
 |---|---|
 | `make typical` | the whole column with its sequencer at tt, 27 C, V_LOG 2.4, 2.7 and 3.0 V, 1 ms, dark to 1 uA; writes a record in runs/typical/ and doc/column_typical.png |
 | `make test` | draws the core, runs pytest on the measurements, then `signoff run` whole on each configuration in signoff/ (amilog.toml, core.toml) |
+| `make datasheet` | writes the figure table of doc/datasheet.md and its plots of settling and noise from the last sign-off run in build/signoff; where build/signoff/amilog/spec/values.csv or build/signoff/core/spec/values.csv is missing, it first runs `signoff run` on signoff/core.toml and signoff/amilog.toml, which takes about half an hour |
 
 `make testmode GAIN=4` runs the tester sequence alone at tt. `make sizing` writes the gm/ID
 tables to build/sizing/. `make core` draws the gain stage, signs it off and runs the column's
@@ -206,5 +207,5 @@ most 1 us and the logic pass carried the 13 level shifters (notes/018-ci-time-st
 | tests/ | pytest on waveforms the project writes (tests/cases/) |
 | signoff/ | amilog.toml, the locked limits, pending |
 | notes/ | one note per design failure met |
-| doc/ | design review, plots |
+| doc/ | datasheet, design review, plots |
 | runs/ | recorded make runs |

@@ -66,10 +66,11 @@ mismatch: setup rtl layout
 	$(PYTHON) benches/sweep_report.py mismatch build/mismatch "signoff sim runs/mismatch/mismatch.toml column_typ gain --corner tt" build/mismatch.log
 
 # MODEL
-# the model fitted and run at every corner, with its curve and record
+# the model fitted and run at every corner, with its curve and record; three runs at a time,
+# because each runs three simulations side by side
 model: setup rtl layout
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) --out build/model > build/model.log 2>&1 || true
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out build/model > build/model.log 2>&1 || true
 	$(PYTHON) benches/model_report.py build/model "signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot" build/model.log
 
 # each block's shortest bench at the crossings of the ranges

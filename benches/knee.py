@@ -9,7 +9,7 @@ from measure.frames import falling_edges, frame_outputs, sample_at  # noqa: E402
 from measure.knee import knee, knee_ratio  # noqa: E402
 
 CURRENTS = 0.1e-12 * 10.0 ** (np.arange(10) / 3)
-FRAMES = 11  # dark, then CURRENTS, in the run at each V_LOG
+FRAMES = 12  # a settling frame, dark, then CURRENTS, in the run at each V_LOG
 SINK_HEADROOM = 0.15  # V, the column sink's budget
 FLOOR_MARGIN = 0.05  # V, least distance of a used log point from the floor
 
@@ -27,14 +27,14 @@ for name in ("2v4", "3v0"):
         sys.exit(f"V_LOG {name}: expected {2 * FRAMES + 1} XS openings, found {openings.size}")
     column = sample_at(time, plot["v(xcol.col)"], openings[1::2], before=5e-9)
 
-    dark = outputs[0]
-    lit = outputs[1:FRAMES]
+    dark = outputs[1]
+    lit = outputs[2:FRAMES]
     result = knee(CURRENTS, lit, dark)
     results[name] = result
 
     # readout floor over the log points, those past the knee
     log_points = CURRENTS >= result.current
-    levels = column[1:FRAMES][log_points]
+    levels = column[2:FRAMES][log_points]
     usable = np.count_nonzero(levels > SINK_HEADROOM + FLOOR_MARGIN)
     if result.bound != "above" and usable < 2:
         sys.exit(f"V_LOG {name}: {usable} log points above the readout floor, two are needed")

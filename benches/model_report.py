@@ -76,10 +76,17 @@ knees = {name: knee_sweep(os.path.join(out, "spec", "model", name))
          for name, result in results.items() if not isinstance(result, str)}
 
 # PLOT
-figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=80)
+# The range at 70 C, once a corner: ss_hot and ff_hot run at 70 C already, so their runs with the
+# temperature set again are the same. The knee at each corner's own temperature.
+at_70 = {}
 for name, result in results.items():
-    if isinstance(result, str):
+    if isinstance(result, str) or result[0]["temp"] != 70:
         continue
+    corner = name.removesuffix("_temp_70")
+    if corner not in at_70 or name == corner:
+        at_70[corner] = result
+figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=80)
+for name, result in at_70.items():
     header, table, _ = result
     current, v_out, signal, noise = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
     line, = left.semilogx(current, v_out, linewidth=1, label=name)
@@ -97,24 +104,24 @@ for axis in (left, right):
     axis.grid(True, which="both", linewidth=0.3)
 left.legend(fontsize=6)
 right.legend(fontsize=6)
-figure.suptitle("make model: response and SNR at 10 ms, V_LOG 2.4 V, gain 1 (model, fitted at each corner)",
+figure.suptitle("make model: response and SNR at 10 ms and 70 C, V_LOG 2.4 V, gain 1 (model, fitted at each corner)",
                 fontsize=9)
 figure.tight_layout()
 figure.savefig("doc/model_range.png")
 
 figure, axis = plt.subplots(figsize=(4.5, 3.4), dpi=100)
 for name, found in knees.items():
-    if isinstance(found, str):
+    if isinstance(found, str) or "_temp_" in name:
         continue
     values = np.array([current for current, _ in found])
     axis.semilogy(KNEE_VLOGS, values, "o-", markersize=3, linewidth=1, label=name)
     bounded = np.array([bound is not None for _, bound in found])
-    axis.semilogy(KNEE_VLOGS[bounded], values[bounded], "x", color="black", markersize=6)
+    axis.semilogy(KNEE_VLOGS[bounded], values[bounded], "x", color="black", markersize=6)  # outside the currents
 axis.set_xlabel("V_LOG (V)")
 axis.set_ylabel("knee photocurrent (A)")
 axis.grid(True, which="both", linewidth=0.3)
 axis.legend(fontsize=6)
-axis.set_title("make model: knee at 1 ms, gain 1 (model; x: bound of the range)", fontsize=8)
+axis.set_title("make model: knee at 1 ms, gain 1 (model)", fontsize=8)
 figure.tight_layout()
 figure.savefig("doc/model_knee.png")
 

@@ -93,8 +93,16 @@ build/signoff/%/spec/values.csv: | setup rtl layout
 	$(SIGNOFF) run signoff/$*.toml || test -f $@
 
 # TESTS
-# every configuration in signoff/ is run, and a failed one fails the target after the others ran
+# every configuration in signoff/ is run, the small ones beside amilog.toml, and a failed one fails
+# the target after the others ran; their output is printed in turn
 test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	    $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build && rm -f build/test_*.status build/test_*.log
+	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | grep -v '^signoff/amilog\.toml$$'); do \
+	    name=$$(basename $$config .toml); \
+	    ( $(SIGNOFF) run $$config > build/test_$$name.log 2>&1; echo $$? > build/test_$$name.status ) & \
+	done; \
+	$(SIGNOFF) run signoff/amilog.toml || status=1; wait; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | grep -v '^signoff/amilog\.toml$$'); do \
+	    name=$$(basename $$config .toml); cat build/test_$$name.log; \
+	    [ "$$(cat build/test_$$name.status 2>/dev/null)" = 0 ] || status=1; done; exit $$status

@@ -9,7 +9,8 @@ on a clean clone (commit 17be20a), at the corner named. Severity is high where a
 at some corner, and medium where a row or a required function is at risk. The status says whether
 the row that covers the case is met in that run, or stands on signoff/pending. The cases L1 to L13 come from a review of the landed column and the runs that
 followed it, the cases T1 onward from a fresh review of the changed test input, and G1 onward from
-a fresh review of the changed gain stage. Their figures name their own runs; a figure marked (CI)
+a fresh review of the changed gain stage, and M1 onward from building the model and the
+sequencer's benches. Their figures name their own runs; a figure marked (CI)
 comes from ``.ci/run`` on a clean clone of commit b4b572c (1520 s), on the column with the
 extracted gain stage.
 
@@ -62,10 +63,11 @@ extracted gain stage.
      - The stack leaks 0.04 to 3 pA at zero bias, so a dark pixel at 10 ms and 70 C is not
        described by a one-way load law.
      - high
-     - The model is to use the load law in both directions with the well junctions, fitted from
-       dark transistor runs at 70 C, and state its V_LOG.
-     - Not built yet: the model and its bench stand on signoff/pending (model, dynamic_range).
-       The knee bench prints the dark output at both V_LOG values.
+     - The model uses the load law in both directions with the well junctions, fitted from
+       the pixel's node current at the corner, and states its V_LOG (2.4 V). See M1 and M2.
+     - model bench at every corner, at its own temperature and at 70 C (CI of 8811e27): the
+       model's dark level 10 ms after the reset against the transistor pixel's, within 8.69 mV
+       at V_LOG 2.4 and 3.0 V; dynamic_range 131.17 dB at worst. Met.
    * - R6
      - At gain 4 and ss_hot, slew, linear settling, the level shifter and an unbuffered ladder
        tap would not fit in 300 ns.
@@ -479,3 +481,60 @@ samples, the whole column or start-up.
        (0.5%); output offset -9 to -30 mV at gain 1 (sigma 5.0 mV), -46 to -106 mV at gain 4
        (sigma 14.9 mV). Of the -3% left, C_S against twelve units (perimeter capacitance) is
        -1.1%; the rest is not split.
+
+Cases from the model and the sequencer's benches
+------------------------------------------------
+
+These cases came up while the model, the sequencer's benches and its flow were built. They are
+not from a fresh review: no part of the architecture changed. Figures marked (CI) come from
+``.ci/run`` on a clean clone of commit 8811e27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure, status
+   * - M1
+     - The load law in the EKV form with one slope factor, fitted over every decade and both
+       directions, gave the model a log slope 3.7% above the transistors' at tt and 27 C (193.6
+       against 186.6 mV/dec at the node between 2.0 and 2.6 V) and 4.6% above at 70 C. With more
+       weight on the compared decades the slope came within 1.1%, but the reverse current then
+       fell short and the dark pixel at V_LOG 2.4 V and tt read 43 mV above the transistor pixel.
+       The reverse current grows by a decade for about 0.27 V of stack, which neither the
+       channel (body effect alone) nor an ideal junction gives.
+     - medium
+     - The well junction's ideality is fitted as well (about 2), and the decades around the
+       compared slope and the levels a dark pixel crosses weigh four times.
+     - model bench, every corner (CI): slope_err_pct 1.351 to 2.453%, dark_err_mv 0.69 to 8.69
+       mV (ss_hot). Met (5%).
+   * - M2
+     - R5 at 70 C: the stack's leak at zero bias pins a dark pixel. At V_LOG 2.4 V the transistor
+       pixel falls from 2.87 V to 2.41 V at tt and 70 C within 10 ms, so the low end of the range is a
+       compressed response, not an integration.
+     - high
+     - The model holds the load law in both directions and its node noise as a variance with the
+       loads' own conductance, so the pinned pixel's noise comes out near kT/C. The range is
+       stated at V_LOG 2.4 V.
+     - model bench (CI): dynamic_range 131.17 dB at ff_hot and 139.19 to 142.12 dB elsewhere,
+       SNR = 1 at 3.1 to 8.7 fA. Met (110 dB, stretch 120 dB met).
+   * - Q1
+     - The sequencer opened SHS, SHR, XS and AZ for one cycle when FINISHED gave way to idle, so
+       at the end of every test sequence the plates floated for a cycle and the gap after XFER
+       became two cycles.
+     - low
+     - The rest switches close unless the phase left is TRANSFER
+       (notes/091-rest-switches-open-on-leaving-finished.md).
+     - seq_tb (CI): failures 0 of its frame-table checks. Met.
+   * - Q2
+     - CI time with the model: the model bench runs eight times (four corners, and again at 70
+       C for the range) and its planted fault four more. With the blocks run one after another
+       the estimate was about 2000 s.
+     - medium
+     - The model bench runs its gain, noise and column runs side by side, one thread each. fpn
+       reads its first frame (notes/092-first-frame-needs-no-settling-frame.md); knee keeps its
+       settling frame, because without it the hot corners' knee moved 7 to 9%.
+     - .ci/run wall time (CI): KNEE_CI_TIME s.

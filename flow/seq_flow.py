@@ -11,8 +11,6 @@ from pathlib import Path
 CONFIG = Path("flow/config.mk").resolve()
 SDC = Path("flow/amilog_seq.sdc").resolve()
 CORNERS = ["slow", "fast"]
-FLOW_SECONDS = 1200
-TIMING_SECONDS = 300
 
 # One corner is loaded at a time, with the flow's SPEF at both, since the platform has one set of
 # extraction rules. The SPEF is read again after the SDC, whose set_load would otherwise be timed
@@ -45,12 +43,10 @@ def fail(message):
     sys.exit(1)
 
 
-def run(command, log, cwd, seconds, env=None):
+# no time-out of its own: signoff stops a bench that runs past its minutes
+def run(command, log, cwd, env=None):
     with open(log, "w") as out:
-        try:
-            result = subprocess.run(command, cwd=cwd, env=env, stdout=out, stderr=subprocess.STDOUT, timeout=seconds)
-        except subprocess.TimeoutExpired:
-            fail(f"{command[0]} timed out after {seconds} s, see {log}")
+        result = subprocess.run(command, cwd=cwd, env=env, stdout=out, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         fail(f"{' '.join(map(str, command))} failed with exit code {result.returncode}, see {log}")
     return read(Path(log))
@@ -91,11 +87,11 @@ make = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
 
 # STOCK FLOW
 start = time.monotonic()
-run(make + ["finish"], signoff_dir / "flow.log", work, FLOW_SECONDS, env)
+run(make + ["finish"], signoff_dir / "flow.log", work, env)
 flow_seconds = time.monotonic() - start
 
 names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"] + [f"{corner.upper()}_LIB_FILES" for corner in CORNERS]
-printed = run(make + [f"print-{name}" for name in names], signoff_dir / "variables.log", work, 60, env)
+printed = run(make + [f"print-{name}" for name in names], signoff_dir / "variables.log", work, env)
 flow = {}
 for name in names:
     flow[name] = last(rf"^{name}: (.*)$", printed, f"value of {name}").split()
@@ -123,7 +119,7 @@ for corner in CORNERS:
                       TIMING_ODB=str(results / "6_final.odb"), TIMING_SPEF=str(results / "6_final.spef"),
                       TIMING_SDC=str(SDC), TIMING_REPORT=str(signoff_dir / f"timing_{corner}"))
     text = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
-               signoff_dir / f"timing_{corner}.log", signoff_dir, TIMING_SECONDS, timing_env)
+               signoff_dir / f"timing_{corner}.log", signoff_dir, timing_env)
     if re.search(r"^\[ERROR|^Error", text, re.MULTILINE):
         fail(f"OpenROAD reported an error timing the {corner} corner, see timing_{corner}.log")
     setup[corner] = float(last(r"^worst slack max (-?\d+\.\d+)$", text, f"setup slack at the {corner} corner"))

@@ -137,13 +137,20 @@ knee to lower photocurrent.
 
 ![Knee against V_LOG](model_knee.png)
 
-The knee photocurrent against V_LOG, from the model, is written by `make model`.
+The knee photocurrent against V_LOG at 1 ms and gain 1, from the model at each corner's own
+temperature, by `make model` (runs/model/20261224-0213.md). The model's knee ratio between
+V_LOG 2.4 and 3.0 V is 2.15 at ss_cold, 3.35 at tt and 8.8 at ff_hot; the knee bench reads the
+transistor column (row knee_shift).
 
 ![Dynamic range and SNR of the model at 10 ms](model_range.png)
 
-The model's response and SNR at 10 ms and 70 C at each corner, with the ends of its dynamic
-range, are written by `make model` (`signoff sim signoff/amilog.toml model --corner
-tt,ss_cold,ss_hot,ff_hot`) with a record in runs/model/.
+The model's response and SNR at 10 ms and 70 C, V_LOG 2.4 V and gain 1 at each corner, from
+`make model` (`signoff sim signoff/amilog.toml model --corner tt,ss_cold,ss_hot,ff_hot`, record
+runs/model/20261224-0213.md). The dotted lines are the ends of the dynamic range: SNR = 1 at 3
+to 9 fA, and the top of the band where the local slope stays within 20% of the log slope at 32
+to 40 nA, 131.2 dB at ff_hot and 139.2 to 142.1 dB elsewhere (model). At 70 C the stack's leak
+at zero bias holds a dark pixel near V_LOG, so the lowest light is compressed rather than
+integrated. Above about 1 uA the output reaches the top of its range.
 
 ![Settling at gain 4](settle_gain4.png)
 
@@ -249,10 +256,8 @@ simulates its extraction.
   test mode exists.
 - The test input's phase margin at a 20 uA pin current is read from the pin impedance, not from
   the loop gain, so that figure is not a loop margin.
-- The model's curves (doc/model_knee.png and doc/model_range.png) and their record are written
-  by `make model` and are not committed yet.
-- signoff/pending lists the parts not yet built: at this commit, the planted circuit fault that
-  moves a figure of the model.
-- The figure table above is empty until `make datasheet` has run on a sign-off run with a figure
-  for every row. The last complete sign-off run, the CI run of commit b4b572c, has no figures
-  for the model, logic and flow rows.
+- The model's load law is fitted with one slope factor, so its log slope differs from the
+  transistor column's by 1.4 to 2.5% (row model_agreement), and its dark level at 10 ms by up to
+  8.7 mV at ss_hot (model bench, dark_err_mv).
+- The model scales the gain error and offset of gain 1 to the other gains, which the gain bench
+  shows to within 0.2% and 3 mV at tt.

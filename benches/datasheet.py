@@ -293,7 +293,9 @@ def build_rows(root, signoff, config, problems):
                 if not os.path.isdir(path):
                     problems.append(f"{name}: no run folder {os.path.relpath(path, root)}")
                     continue
-                found = netlist_of(path)
+                # a bench with a fixed source (RTL, the flow) simulates no cell of the column
+                fixed = FIGURE_SOURCES.get(row["figure"], BENCH_SOURCES.get(bench))
+                found = None if fixed and "{netlist}" not in fixed else netlist_of(path)
                 if found:
                     netlists.add(found)
                 if found == "extracted layout" and entry["netlist"] == "schematic" or \

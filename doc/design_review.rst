@@ -65,7 +65,7 @@ extracted gain stage.
      - high
      - The model uses the load law in both directions with the well junctions, fitted from
        the pixel's node current at the corner, and states its V_LOG (2.4 V). See M1 and M2.
-     - model bench at every corner, at its own temperature and at 70 C (CI of 8811e27): the
+     - model bench at every corner, at its own temperature and at 70 C (CI of 09c329e): the
        model's dark level 10 ms after the reset against the transistor pixel's, within 8.69 mV
        at V_LOG 2.4 and 3.0 V; dynamic_range 131.17 dB at worst. Met.
    * - R6
@@ -487,7 +487,7 @@ Cases from the model and the sequencer's benches
 
 These cases came up while the model, the sequencer's benches and its flow were built. They are
 not from a fresh review: no part of the architecture changed. Figures marked (CI) come from
-``.ci/run`` on a clean clone of commit 8811e27.
+``.ci/run`` on a clean clone of commit 09c329e (1647 s, SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -536,5 +536,8 @@ not from a fresh review: no part of the architecture changed. Figures marked (CI
      - medium
      - The model bench runs its gain, noise and column runs side by side, one thread each. fpn
        reads its first frame (notes/092-first-frame-needs-no-settling-frame.md); knee keeps its
-       settling frame, because without it the hot corners' knee moved 7 to 9%.
-     - .ci/run wall time (CI): KNEE_CI_TIME s.
+       settling frame, because without it the hot corners' knee moved 7 to 9%. ``make test``
+       runs the core's configuration beside amilog.toml.
+     - .ci/run wall time (CI): 1647 s. Earlier runs of this work took 1704 s (6c72437) and
+       1810 s (8811e27, the configurations one after the other). Met (30 minutes), with 153 s
+       to spare.

@@ -29,42 +29,45 @@ Vatteroni et al., "Linear-Logarithmic CMOS Pixel With Tunable Dynamic Range".
 ## Results
 
 Figures of `signoff run signoff/amilog.toml` as CI ran it (`.ci/run`, empty HOME) on a clean
-clone of commit b4b572c on 2026-12-23, at each corner of the specification: tt (3.3 V, 27 C),
+clone of commit 09c329e on 2026-12-24, at each corner of the specification: tt (3.3 V, 27 C),
 ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C). The source column says
 which netlist a figure comes from. "Extracted core" means the gain stage (amplifier, feedback
 units and their switches) is its extraction from layout/core.py and the other blocks are
-schematics; "schematic" means the bench holds no drawn block. The chain noise is an estimate
-from .noise of each phase plus the kT/C of each sampling, because the circuit is clocked.
-log_fpn is the sigma over 20 mismatch samples at tt, and ls_delay the worst of 20 samples at
-ss_cold.
+schematics; "schematic" means the bench holds no drawn block. The model rows are figures of the
+real-number model, fitted at each corner from block runs of those netlists; dynamic_range is
+taken at 70 C at every corner. The chain noise is an estimate from .noise of each phase plus the
+kT/C of each sampling, because the circuit is clocked. log_fpn is the sigma over 20 mismatch
+samples at tt, and ls_delay the worst of 20 samples at ss_cold.
 
-That run ended SIGNOFF OPEN: every row was met except the seven that stand on signoff/pending
-because the model, the sequencer's benches and its flow are not built. The column bench at
-ss_cold took its last retry, with 1e15 Ohm from every node to ground, after its operating point
-failed (notes/017-column-operating-point-at-ss-cold.md). The core's own configuration,
-signoff/core.toml, ended SIGNOFF PASS (DRC, LVS, extraction, core_settling).
+That run ended SIGNOFF PASS, with every row met and the four planted faults caught
+(row_select_length, pixel_load_lv, autozero_gap, and the core's own), and signoff/pending empty.
+The column bench at ss_cold took its last retry, with 1e15 Ohm from every node to ground, after
+its operating point failed (notes/017-column-operating-point-at-ss-cold.md), and the knee bench
+at ss_cold and V_LOG 3.0 V took one retry. The core's own configuration, signoff/core.toml,
+ended SIGNOFF PASS (DRC, LVS, extraction, core_settling). doc/datasheet.md holds the same
+figures, written by `make datasheet` from that run.
 
 | row | bench.figure | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
 | log_slope | slope.slope_mv_dec | >= 90 and <= 210 mV/dec | 156.28 | 140.64 | 182.49 | 182.9 | extracted core | met |
 | knee_shift | knee.knee_ratio | >= 1.5 x | 3.854 | 2.168 | 6.677 | 6.579 | extracted core | met |
-| dynamic_range | model.dr_db | >= 110 dB |  |  |  |  | not built | open |
+| dynamic_range | model.dr_db | >= 110 dB | 139.19 | 142.12 | 142.12 | 131.17 | model (extracted core) | met |
 | chain_noise | noise.vn_out_uv | <= 400 uV | 263.6 | 246.2 | 272.2 | 285.9 | extracted core | met |
 | settling | settle.t_settle_ns | <= 300 ns | 179.2 | 197.8 | 227.2 | 167.8 | extracted core | met |
 | testmode_slope | testmode.slope_err_pct | <= 10 % | 0.574 | 0.563 | 0.784 | 0.41 | extracted core | met |
 | supply_current | supply.i_col_ua | <= 700 uA | 542.36 |  |  |  | extracted core | met |
-| dynamic_range_120 | model.dr_db | >= 120 dB |  |  |  |  | not built | stretch, not built |
+| dynamic_range_120 | model.dr_db | >= 120 dB | 139.19 | 142.12 | 142.12 | 131.17 | model (extracted core) | stretch, met |
 | log_fpn | fpn.vout_log_mv | <= 8 mV | 6.606 (sigma, 20 samples) |  |  |  | extracted core | stretch, met |
 | function_typical | column_typ.min_decade_step_mv | >= 50 mV | 151.3 |  |  |  | extracted core | met |
 | function | column.min_decade_step_mv | >= 50 mV | 152.8 | 137.1 | 178.9 | 179.6 | extracted core | met |
 | stability | loop.pm_deg | >= 60 deg | 71.31 | 72.69 | 72.01 | 66.59 | extracted core | met |
 | startup | startup.t_ready_us | <= 20 us | 9.81 | 9.8 | 9.8 | 9.81 | extracted core | met |
-| model_agreement | model.slope_err_pct | <= 5 % |  |  |  |  | not built | open |
-| logic_bench | seq_tb.failures | <= 0  |  |  |  |  | not built | open |
-| logic_reset | seq_reset.unknown_outputs | <= 0  |  |  |  |  | not built | open |
-| flow_routed | seq_flow.route_violations | <= 0  |  |  |  |  | not built | open |
-| flow_setup_slack | seq_flow.setup_slack_ns | >= 0 ns |  |  |  |  | not built | open |
-| flow_hold_slack | seq_flow.hold_slack_ns | >= 0 ns |  |  |  |  | not built | open |
+| model_agreement | model.slope_err_pct | <= 5 % | 1.351 | 1.396 | 1.874 | 2.453 | model against the column (extracted core) | met |
+| logic_bench | seq_tb.failures | <= 0  | 0 |  |  |  | RTL and model (Icarus) | met |
+| logic_reset | seq_reset.unknown_outputs | <= 0  | 0 |  |  |  | RTL (Icarus) | met |
+| flow_routed | seq_flow.route_violations | <= 0  | 0 |  |  |  | routed netlist (OpenROAD) | met |
+| flow_setup_slack | seq_flow.setup_slack_ns | >= 0 ns | 69.29 |  |  |  | routed netlist, worst of slow and fast | met |
+| flow_hold_slack | seq_flow.hold_slack_ns | >= 0 ns | 0.106 |  |  |  | routed netlist, worst of slow and fast | met |
 | row_select_drop | readout.rs_drop_mv | <= 10 mV | 2.206 | 5.967 | 6.933 | 1.556 | schematic | met |
 | hold_ringing | hold.hold_ring_pct | <= 1 % | 0.2368 | 0.2615 | 0.3243 | 0.2739 | extracted core | met |
 | testin_stability | loop_aux.testin_pm_deg | >= 60 deg | 63.58 | 62.49 | 64.01 | 66.64 | schematic | met |
@@ -85,6 +88,8 @@ Records of the runs outside CI (the benches that hold the gain stage run its ext
   70 C, ff 3.6 V 0 C, ss with bcs passives and ff with wcs passives; every row met.
 - runs/corners/20261223-2315.md, `make corners`: the typical run at six corners, function 135.5
   to 177.2 mV (doc/corners.png).
+- runs/model/20261224-0213.md, `make model`: the model at the four corners and at 70 C, its
+  full response at 10 ms and its knee against V_LOG (doc/model_range.png, doc/model_knee.png).
 - runs/mismatch/20261223-2228.md, `make mismatch`: gain error sigma 0.038% at gain 1 and 0.085%
   at gain 4 over 20 samples, output offset sigma 5.0 and 14.9 mV; the typical run over 3 samples,
   function 151.1 to 151.4 mV (doc/mismatch.png).
@@ -204,33 +209,42 @@ routed netlist with a 5% derate, one corner at a time (flow/).
 
 ## CI time
 
-The CI run of the table took 1520 s on 8 cores: pytest under 1 s, `signoff run
-signoff/amilog.toml` 1485 s for its spec check, signoff/core.toml about 40 s. The run times
-below are from that run's folders (first to last file of each run), 11,360 s in all; they
-overlap because signoff runs them side by side, and knee and column_typ run their V_LOG parts in
-parallel inside one run. A sequenced bench counts both of its passes. The test mode simulates
-29.4 ms of the column with the tester on the kit's pad cell at each corner.
+The CI run of the table took 1647 s on 8 cores: pytest under 1 s, `signoff run
+signoff/amilog.toml` 1511 s for its spec check and 131 s for its faults, with signoff/core.toml
+(about 100 s) run beside it. The run times below are from that run's folders (first to last file
+of each run), 11,632 s in all. They overlap because signoff runs them side by side, knee and
+column_typ run their V_LOG parts in parallel inside one run, and the model bench runs its gain,
+noise and column runs side by side, so its times are wall times of three simulations. A
+sequenced bench counts both of its passes. The model bench runs eight times: at each corner, and
+again at 70 C for the dynamic range (at ss_hot and ff_hot the second run repeats the first).
 
 | bench | corners | seconds (sum of runs) | longest run |
 |---|---|---|---|
-| column | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1252 | 480 |
-| column_typ | tt (1 run) | 385 | 385 |
-| fpn | tt (20 runs) | 1320 | 82 |
-| hold | ff_hot, ss_cold, ss_hot, tt (4 runs) | 185 | 48 |
-| knee | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2332 | 886 |
-| loop | ff_hot, ss_cold, ss_hot, tt (4 runs) | 296 | 81 |
-| loop_aux | ff_hot, ss_cold, ss_hot, tt (4 runs) | 681 | 188 |
-| ls | ss_cold (20 runs) | 45 | 3 |
-| noise | ff_hot, ss_cold, ss_hot, tt (4 runs) | 329 | 94 |
+| column | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1312 | 524 |
+| column_typ | tt (1 run) | 379 | 379 |
+| fpn | tt (20 runs) | 643 | 37 |
+| hold | ff_hot, ss_cold, ss_hot, tt (4 runs) | 170 | 44 |
+| knee | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2475 | 874 |
+| loop | ff_hot, ss_cold, ss_hot, tt (4 runs) | 285 | 79 |
+| loop_aux | ff_hot, ss_cold, ss_hot, tt (4 runs) | 672 | 178 |
+| ls | ss_cold (20 runs) | 37 | 2 |
+| model | each corner, and each at 70 C (8 runs) | 1016 | 152 |
+| noise | ff_hot, ss_cold, ss_hot, tt (4 runs) | 271 | 74 |
 | readout | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2 | 1 |
-| settle | ff_hot, ss_cold, ss_hot, tt (4 runs) | 415 | 105 |
-| slope | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1033 | 291 |
-| startup | ff_hot, ss_cold, ss_hot, tt (4 runs) | 295 | 89 |
-| supply | tt (1 run) | 76 | 76 |
-| testmode | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2714 | 867 |
+| seq_flow | once (1 run) | 169 | 169 |
+| seq_reset | once (1 run) | 1 | 1 |
+| seq_tb | once (1 run) | 5 | 5 |
+| settle | ff_hot, ss_cold, ss_hot, tt (4 runs) | 336 | 98 |
+| slope | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1084 | 369 |
+| startup | ff_hot, ss_cold, ss_hot, tt (4 runs) | 307 | 103 |
+| supply | tt (1 run) | 58 | 58 |
+| testmode | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2411 | 812 |
 
-The CI run of commit a570a69 took 2117 s (15,760 s of run time). The long decks then stepped at
-most 1 us and the logic pass carried the 13 level shifters (notes/018-ci-time-step-and-logic-load.md).
+Two earlier clean-clone runs of this work took 1704 s (commit 6c72437, with knee's settling
+frame dropped, notes/092-first-frame-needs-no-settling-frame.md) and 1810 s (commit 8811e27,
+with the configurations run one after the other). The CI run of commit a570a69 took 2117 s;
+the long decks then stepped at most 1 us and the logic pass carried the 13 level shifters
+(notes/018-ci-time-step-and-logic-load.md).
 
 ## Repository
 

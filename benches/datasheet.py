@@ -9,7 +9,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 import tomllib
 
 import numpy as np
@@ -413,32 +412,12 @@ def source_of(folders):
 
 
 def read_noise(path):
-    """Noise spectrum of one phase; ngspice writes two generators named 'flicker' in the kit's PSP devices."""
+    """Noise spectrum of one phase."""
     try:
-        with open(path, "rb") as handle:
-            blob = handle.read()
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
-    start = blob.find(b"Variables:\n")
-    end = blob.find(b"Binary:\n", start)
-    if start < 0 or end < 0:
-        raise DatasheetError(f"{path}: no variable list")
-    seen, lines = set(), []
-    for line in blob[start:end].split(b"\n"):
-        fields = line.split(b"\t")
-        if len(fields) > 2:
-            while fields[2] in seen:
-                fields[2] += b"_2"
-            seen.add(fields[2])
-        lines.append(b"\t".join(fields))
-    with tempfile.NamedTemporaryFile(suffix=".raw") as copy:
-        copy.write(blob[:start] + b"\n".join(lines) + blob[end:])
-        copy.flush()
-        try:
-            plot = raw.select(raw.read(copy.name), "Noise Spectral Density")
-            return np.real(plot["frequency"]), np.real(plot["onoise_spectrum"])
-        except MeasureError as error:
-            raise DatasheetError(f"{path}: {error}") from None
+        plot = raw.select(raw.read(path, number_repeats=True), "Noise Spectral Density")
+    except MeasureError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    return np.real(plot["frequency"]), np.real(plot["onoise_spectrum"])
 
 
 def write_plots(run, command, corners, doc):

@@ -1,7 +1,6 @@
 import os
 import re
 import sys
-import tempfile
 
 import numpy as np
 
@@ -20,31 +19,10 @@ TABLE_ROWS = 12
 def read_plot(name):
     """Noise spectrum plot of one phase, with every generator's density."""
     path = os.path.join(os.environ["SIGNOFF_DIR"], name)
-    with open(path, "rb") as handle:
-        blob = handle.read()
-
-    # The kit's PSP model has two noise generators that are both named 'flicker', which the
-    # raw reader rejects. The second of each pair gets a suffix in a copy of the file.
-    start = blob.find(b"Variables:\n")
-    end = blob.find(b"Binary:\n", start)
-    if start < 0 or end < 0:
-        sys.exit(f"{name}: no variable list")
-    seen = set()
-    lines = []
-    for line in blob[start:end].split(b"\n"):
-        fields = line.split(b"\t")
-        if len(fields) > 2:
-            while fields[2] in seen:
-                fields[2] += b"_2"
-            seen.add(fields[2])
-        lines.append(b"\t".join(fields))
-    with tempfile.NamedTemporaryFile(suffix=".raw", dir=os.environ["SIGNOFF_DIR"]) as copy:
-        copy.write(blob[:start] + b"\n".join(lines) + blob[end:])
-        copy.flush()
-        try:
-            plot = raw.select(raw.read(copy.name), "Noise Spectral Density")
-        except MeasureError as error:
-            sys.exit(f"{name}: {error}")
+    try:
+        plot = raw.select(raw.read(path, number_repeats=True), "Noise Spectral Density")
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")
 
     frequency = np.real(plot["frequency"])
     density = np.real(plot["onoise_spectrum"])

@@ -190,8 +190,23 @@ def _ascii(blob, position, header, count, points, is_complex, path):
     return table, end
 
 
-def read(path):
-    """Read every plot of an ngspice raw file (binary or ascii) and return them as a list."""
+def _number_repeats(variables):
+    """Give a name that a plot already holds a suffix _2 (again for a third), as read() may ask."""
+    seen, named = set(), []
+    for name, kind in variables:
+        while name.lower() in seen:
+            name += "_2"
+        seen.add(name.lower())
+        named.append((name, kind))
+    return named
+
+
+def read(path, number_repeats=False):
+    """Read every plot of an ngspice raw file (binary or ascii) and return them as a list.
+
+    A name that appears twice in a plot fails, unless number_repeats is set: the kit's PSP model
+    writes two noise generators named 'flicker' into a .noise plot.
+    """
     try:
         with open(path, "rb") as handle:
             blob = handle.read()
@@ -216,7 +231,7 @@ def read(path):
             if is_complex and kind.lower() == "frequency":
                 values = values.real.copy()
             data.append(values)
-        plots.append(Plot(header, variables, data))
+        plots.append(Plot(header, _number_repeats(variables) if number_repeats else variables, data))
 
         if binary and blob[position:].strip() and not blob.startswith(b"Title:", position):
             raise MeasureError(f"{path}: {len(blob) - position} bytes after plot "

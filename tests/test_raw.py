@@ -195,3 +195,20 @@ def test_empty_file_fails(tmp_path):
 def test_file_that_is_not_a_raw_file_fails():
     with pytest.raises(MeasureError):
         raw.read(CASES / "rc_lowpass.cir")
+
+
+# REPEATED NAMES
+def test_repeated_name_fails_unless_numbered(tmp_path):
+    # the ascii case's transient plot with v(out) written again in place of i(v1)
+    def repeat(blob):
+        start = blob.index(b"Plotname: Transient Analysis")
+        index = blob.index(b"i(v1)", start)
+        return blob[:index] + b"V(OUT)" + blob[index + len(b"i(v1)"):]
+    path = _copy(tmp_path, ASCII, repeat)
+    with pytest.raises(MeasureError, match="appears twice"):
+        raw.read(path)
+    plot = raw.select(raw.read(path, number_repeats=True), "transient")
+    original = raw.select(raw.read(ASCII), "transient")
+    assert plot.names[-1].lower() == "v(out)_2"
+    np.testing.assert_array_equal(plot["v(out)_2"], original["i(v1)"])
+    np.testing.assert_array_equal(plot["v(out)"], original["v(out)"])

@@ -170,13 +170,18 @@ def run_parts(bench, folder, name):
         sys.exit("; ".join(sorted(failed)))
 
 
-def main():
-    bench = sys.argv[1]
-    folder = os.environ["SIGNOFF_DIR"]
+def spiceinit(folder):
+    """The kit's start-up file in a run folder, with the project's root on the source path."""
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
     shutil.copy(os.path.join(kit, ".spiceinit"), os.path.join(folder, ".spiceinit"))
     with open(os.path.join(folder, ".spiceinit"), "a") as handle:
         handle.write(f"\nsetcs sourcepath = ( $sourcepath {ROOT} )\n")
+
+
+def main():
+    bench = sys.argv[1]
+    folder = os.environ["SIGNOFF_DIR"]
+    spiceinit(folder)
 
     with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
         two_pass = re.search(r"^\.if \(pass == 1\)$", handle.read(), re.MULTILINE) is not None

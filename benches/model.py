@@ -13,7 +13,6 @@ import concurrent.futures
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -44,10 +43,7 @@ FIGURE = re.compile(r"^([a-z_0-9.]+) = (\S+)$", re.MULTILINE)
 # BLOCK RUNS
 def prepare(folder):
     os.makedirs(folder, exist_ok=True)
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-    shutil.copy(os.path.join(kit, ".spiceinit"), os.path.join(folder, ".spiceinit"))
-    with open(os.path.join(folder, ".spiceinit"), "a") as handle:
-        handle.write(f"\nsetcs sourcepath = ( $sourcepath {ROOT} )\n")
+    cosim.spiceinit(folder)
     return folder
 
 

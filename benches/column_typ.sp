@@ -33,7 +33,7 @@ VLOGS VLOGS 0 {vlog_run}
 .control
 set num_threads=1
 if pass = 1
-  save v(rst_px_drv) v(rs_drv) v(test_drv) v(shs_drv) v(shr_drv) v(xs_drv) v(az_drv) v(xfer_drv) v(g0_drv) v(g1_drv) v(g2_drv) v(g3_drv) v(win_drv) v(dec0_drv) v(dec1_drv) v(done_drv)
+  save v(rst_px_drv) v(rs_drv) v(test_drv) v(shs_drv) v(shr_drv) v(xs_drv) v(az_drv) v(xfer_drv) v(g0_drv) v(g1_drv) v(g2_drv) v(g3_drv) v(win_drv) v(wlo_drv) v(dec0_drv) v(dec1_drv) v(done_drv) v(byp_drv)
   run
   write logic.raw
 else

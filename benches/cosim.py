@@ -33,7 +33,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from measure import raw  # noqa: E402
 
-DRIVERS = "RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN DEC0 DEC1 DONE".split()
+DRIVERS = "RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN WLO DEC0 DEC1 DONE BYP".split()
 FAILURES = re.compile(r"^(Error|ERROR)|Timestep too small|time reversal|simulation\(s\) aborted",
                       re.MULTILINE)
 STALL = re.compile(r"Timestep too small")

@@ -16,9 +16,9 @@ VDDD vdd_d 0 {vdd_d}
 IBIAS vdd ibias 10u
 VRST vrst 0 2.8
 VLOG vlog 0 3.0
-XBIAS ibias nb ib_ota ib_ref ib_tst vtb vdd 0 bias
+XBIAS ibias nb ib_ota ib_ref ib_tst vtb 0 vdd vdd 0 bias
 XTSTLOAD ib_tst ib_tst 0 0 sg13_hv_nmos w=1.1u l=1u ng=1  $ stands in for the testin bias input
-XREF ib_ref vcm vw vrw win winb vrst vlog vdd 0 refgen
+XREF ib_ref vcm vw vrw win winb 0 vdd 0 vdd vrst vlog vdd 0 refgen
 
 * COLUMN LEVEL
 * Pixel follower as a source behind 20 kOhm, with the column line capacitance
@@ -64,6 +64,8 @@ XLWIN win_in win winb vdd vdd_d 0 ls
 * SAMPLING AND GAIN STAGE
 XCDS col x vcm vw vrw shs shsb shr shrb xs xsb xfer xferb vdd 0 cds
 XGAIN x vcm vout az azb xfer xferb g0 g1 g2 g3 g0b g1b g2b g3b ib_ota vdd 0 gainstage
+Cw_X x 0 20f  ; X and output routes between the blocks, as in spice/column.spice
+Cw_VOUT vout 0 100f
 CADC vout 0 2p
 
 * The plates that hold charge float at DC, so the operating point needs a leak. At 1e12 Ohm it moves

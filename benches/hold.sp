@@ -14,9 +14,9 @@ VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VRST vrst 0 2.8
 VLOG vlog 0 3.0
-XBIAS ibias nb ib_ota ib_ref ib_tst vtb vdd 0 bias
+XBIAS ibias nb ib_ota ib_ref ib_tst vtb 0 vdd vdd 0 bias
 XTSTLOAD ib_tst ib_tst 0 0 sg13_hv_nmos w=1.1u l=1u ng=1  $ stands in for the testin bias input
-XREF ib_ref vcm vw vrw 0 vdd vrst vlog vdd 0 refgen
+XREF ib_ref vcm vw vrw 0 vdd 0 vdd 0 vdd vrst vlog vdd 0 refgen
 
 * SWITCH LEVELS
 * Static shifter outputs through 1 kOhm; auto-zero opens at 1 us, the transfer stays open
@@ -46,6 +46,8 @@ RG3B g3b_drive g3b 1k
 VCOL col 0 1.6
 XCDS col x vcm vw vrw 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 cds
 XGAIN x vcm vout az azb 0 vdd g0 g1 g2 g3 g0b g1b g2b g3b ib_ota vdd 0 gainstage
+Cw_X x 0 20f  ; X and output routes between the blocks, as in spice/column.spice
+Cw_VOUT vout 0 100f
 CADC vout 0 2p
 
 * OUTPUT STEPS

@@ -8,9 +8,9 @@ VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VRST vrst 0 2.8
 VLOG vlog 0 3.0
-XBIAS ibias nb ib_ota ib_ref ib_tst vtb vdd 0 bias
+XBIAS ibias nb ib_ota ib_ref ib_tst vtb 0 vdd vdd 0 bias
 XTSTLOAD ib_tst ib_tst 0 0 sg13_hv_nmos w=1.1u l=1u ng=1  $ stands in for the testin bias input
-XREF ib_ref vcm vw vrw 0 vdd vrst vlog vdd 0 refgen
+XREF ib_ref vcm vw vrw 0 vdd 0 vdd 0 vdd vrst vlog vdd 0 refgen
 
 * SWITCH LEVELS
 * Static shifter outputs, each through 1 kOhm
@@ -45,6 +45,8 @@ VCOL col_drive 0 1.6
 RCOL col_drive col 10k
 XCDS col x vcm vw vrw 0 vdd 0 vdd 0 vdd xfer xferb vdd 0 cds
 XGAIN x vcm vout az azb xfer xferb g0 g1 g2 g3 g0b g1b g2b g3b ib_ota vdd 0 gainstage
+Cw_X x 0 20f  ; X and output routes between the blocks, as in spice/column.spice
+Cw_VOUT vout 0 100f
 CADC vout 0 2p
 
 * X floats at DC in transfer, so this path sets the operating point. It is 60 dB above C_F at 1 MHz.

@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VRST vrst 0 2.8
 VLOG vlog 0 3.0
-XBIAS ibias nb ib_ota ib_ref ib_tst vtb vdd 0 bias
+XBIAS ibias nb ib_ota ib_ref ib_tst vtb 0 vdd vdd 0 bias
 XOTALOAD ib_ota ib_ota 0 0 sg13_hv_nmos w=10u l=2u ng=1  ; stands in for the ota bias input
 
 * TEST MODE LEVELS
@@ -70,7 +70,7 @@ XSRC col nb 0 colsrc
 
 * V_CM BUFFER
 VRSTR vrst_ref 0 dc 2.8
-XREF ib_ref vcm vw vrw 0 vdd vrst_ref vlog vdd 0 refgen
+XREF ib_ref vcm vw vrw 0 vdd 0 vdd 0 vdd vrst_ref vlog vdd 0 refgen
 
 * C_R's top plate at XFER, 1 pF through the switch. A 1 V step of its far plate moves 1 pC into V_CM.
 VKICK kick 0 dc 0 pwl(0 0 2u 0 2.001u {kick_v})

@@ -202,7 +202,8 @@ def fit(runs, folder, temp):
     gain_1, offset_1 = need(gain, ["gain_1", "out_offset_1_mv"], "gain")
     noise = figures(runs["noise"])
     (chain_uv,) = need(noise, ["vn_out_uv"], "noise")
-    release_mv, v_cm, v_window = need(pixel, ["release_mv", "v_cm", "v_window"], "model_pixel")
+    release_mv, v_cm, v_window, v_window_low = need(
+        pixel, ["release_mv", "v_cm", "v_window", "v_window_low"], "model_pixel")
 
     params = {
         "TEMP_C": temp, "VDD": float(os.environ["SIGNOFF_VDD"]),
@@ -210,7 +211,7 @@ def fit(runs, folder, temp):
         "I_SPEC": i_spec, "V_TH": v_th, "N_SLOPE": n_slope, "I_WELL": i_well, "M_WELL": m_well,
         "I_LEAK": leak,
         "V_RELEASE": release_mv * 1e-3, **follower,
-        "V_CM": v_cm, "V_WINDOW": v_window,
+        "V_CM": v_cm, "V_WINDOW": v_window, "V_WINDOW_LOW": v_window_low,
         "GAIN_ERR": gain_1 - 1, "OFFSET": offset_1 * 1e-3,
         "V_CHAIN": chain_uv * 1e-6,
     }

@@ -10,15 +10,17 @@ AMILOG pixel for the model: node current both ways, follower, node capacitance, 
 VDD vdd 0 {vdd}
 VDDD vdd_d 0 {vdd_d}
 IBIAS vdd ibias 10u
-XBIAS ibias nb ib_ota ib_ref ib_tst vtb vdd 0 bias
+XBIAS ibias nb ib_ota ib_ref ib_tst vtb 0 vdd vdd 0 bias
 XLOTA ib_ota ib_ota 0 0 sg13_hv_nmos w=1.1u l=1u ng=1  $ stand-ins for the bias inputs of ota and testin
 XLTST ib_tst ib_tst 0 0 sg13_hv_nmos w=1.1u l=1u ng=1
 VRST vrst 0 2.8
 VLOGF vlogf 0 {vlog_fit}
 
 * WINDOW LEVELS
-* references with the window on, at V_LOG 3.0 V as the test decades run
-XREF ib_ref vcm vw vrw vdd 0 vrst vlogf vdd 0 refgen
+* references with the window on, at V_LOG 3.0 V as the test decades run, in both positions
+VWLO wlo 0 0
+VWLOB wlob 0 {vdd}
+XREF ib_ref vcm vw vrw vdd 0 wlo wlob 0 vdd vrst vlogf vdd 0 refgen
 
 * FORCED NODE
 * reset open, row select on, test switch off with the line at its idle level; the photodiode is
@@ -64,9 +66,18 @@ alter VLOGF dc = 3.0
 * REFERENCES
 op
 let window = v(vw) - v(vrw)
+let vdd_level = v(vdd)
 echo v_cm = $&v(vcm)
 echo v_window = $&window
 destroy all
+alter VWLO dc = $&vdd_level
+alter VWLOB dc = 0
+op
+let window = v(vw) - v(vrw)
+echo v_window_low = $&window
+destroy all
+alter VWLO dc = 0
+alter VWLOB dc = $&vdd_level
 
 * NODE CAPACITANCE
 * imaginary part of the admittance at 100 kHz, well above the loads' corner at every level used

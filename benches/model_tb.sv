@@ -21,7 +21,7 @@ module model_tb;
   real        v_log = 3.0;
   real        half_period = 500.0;
 
-  logic       rst_px, rs, test, shs, shr, xs, az, xfer, win, done;
+  logic       rst_px, rs, test, shs, shr, xs, az, xfer, win, wlo, done, bypass;
   logic [3:0] gsel;
   logic [1:0] dec;
   real        v_ph, v_out, v_out_sigma, v_ph_sampled;
@@ -31,8 +31,9 @@ module model_tb;
 
   amilog_seq sequencer (
     .CLK(clk), .RST_N(rst_n), .START(start), .TEST_EN(1'b0), .REGION(1'b1), .TINT(tint),
-    .GAIN(gain), .OSEL(1'b0), .RST_PX(rst_px), .RS(rs), .TEST(test), .SHS(shs), .SHR(shr),
-    .XS(xs), .AZ(az), .XFER(xfer), .GSEL(gsel), .WIN(win), .DEC(dec), .DONE(done)
+    .GAIN(gain), .OSEL(1'b0), .WPOS(1'b0), .RST_PX(rst_px), .RS(rs), .TEST(test), .SHS(shs),
+    .SHR(shr), .XS(xs), .AZ(az), .XFER(xfer), .GSEL(gsel), .WIN(win), .WLO(wlo), .DEC(dec),
+    .DONE(done), .BYP(bypass)
   );
 
 `ifdef FITTED
@@ -44,7 +45,7 @@ module model_tb;
 `endif
     .i_photo(i_photo), .i_test(0.0), .v_log(v_log), .v_rst(2.8), .RST_PX(rst_px), .RS(rs),
     .TEST(test), .SHS(shs), .SHR(shr), .XS(xs), .AZ(az), .XFER(xfer), .GSEL(gsel), .WIN(win),
-    .v_ph(v_ph), .v_out(v_out), .v_out_sigma(v_out_sigma), .clipped(clipped)
+    .WLO(wlo), .v_ph(v_ph), .v_out(v_out), .v_out_sigma(v_out_sigma), .clipped(clipped)
   );
 
   // node level as the signal sample starts, the moment the dark pixel is judged at

@@ -34,8 +34,10 @@ VG1 G1 0 {vdd_d}
 VG2 G2 0 {vdd_d}
 VG3 G3 0 {vdd_d}
 VWIN WIN 0 0
+VWLO WLO 0 0
+VBYP BYP 0 0
 
-XCOL PH VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN VDD VDD_D 0 column
+XCOL PH VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN WLO BYP VDD VDD VDD_D 0 column
 
 * TRANSFER OPERATING POINT
 * In the transfer phase the summing node has no DC path, and through the 1e12 Ohm alone the

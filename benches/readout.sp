@@ -3,7 +3,7 @@ AMILOG readout near the reset level: row select drop and follower gain at 3 uA
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
-XBIAS ibias nb ib_ota ib_ref ib_tst vtb vdd 0 bias
+XBIAS ibias nb ib_ota ib_ref ib_tst vtb 0 vdd vdd 0 bias
 XLOTA ib_ota ib_ota 0 0 sg13_hv_nmos w=1.1u l=1u ng=1  $ stand-ins for the bias inputs of ota, refgen and testin
 XLREF ib_ref ib_ref 0 0 sg13_hv_nmos w=1.1u l=1u ng=1
 XLTST ib_tst ib_tst 0 0 sg13_hv_nmos w=1.1u l=1u ng=1

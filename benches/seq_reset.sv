@@ -13,19 +13,21 @@ module seq_reset;
   logic [3:0] tint = 4'bx;
   logic [1:0] gain = 2'bx;
   logic       osel = 1'bx;
+  logic       wpos = 1'bx;
 
-  logic       rst_px, rs, test, shs, shr, xs, az, xfer, win, done;
+  logic       rst_px, rs, test, shs, shr, xs, az, xfer, win, wlo, done, bypass;
   logic [3:0] gsel;
   logic [1:0] dec;
-  logic [15:0] outputs;
+  logic [17:0] outputs;
 
   amilog_seq sequencer (
     .CLK(clk), .RST_N(rst_n), .START(start), .TEST_EN(test_en), .REGION(region), .TINT(tint),
-    .GAIN(gain), .OSEL(osel), .RST_PX(rst_px), .RS(rs), .TEST(test), .SHS(shs), .SHR(shr),
-    .XS(xs), .AZ(az), .XFER(xfer), .GSEL(gsel), .WIN(win), .DEC(dec), .DONE(done)
+    .GAIN(gain), .OSEL(osel), .WPOS(wpos), .RST_PX(rst_px), .RS(rs), .TEST(test), .SHS(shs),
+    .SHR(shr), .XS(xs), .AZ(az), .XFER(xfer), .GSEL(gsel), .WIN(win), .WLO(wlo), .DEC(dec),
+    .DONE(done), .BYP(bypass)
   );
 
-  assign outputs = {rst_px, rs, test, shs, shr, xs, az, xfer, gsel, win, dec, done};
+  assign outputs = {rst_px, rs, test, shs, shr, xs, az, xfer, gsel, win, wlo, dec, done, bypass};
 
   // COUNT
   integer unknown_outputs = 0;
@@ -34,14 +36,14 @@ module seq_reset;
   task automatic count_unknown(input string instant);
     integer bit_index, unknown;
     unknown = 0;
-    for (bit_index = 0; bit_index < 16; bit_index = bit_index + 1)
+    for (bit_index = 0; bit_index < 18; bit_index = bit_index + 1)
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
         unknown = unknown + 1;
     instants = instants + 1;
     unknown_outputs = unknown_outputs + unknown;
     if (unknown != 0)
       $display("seq_reset: %0d unknown at %s (%.0f ns), %s %b", unknown, instant, $realtime,
-               "RST_PX RS TEST SHS SHR XS AZ XFER GSEL WIN DEC DONE", outputs);
+               "RST_PX RS TEST SHS SHR XS AZ XFER GSEL WIN WLO DEC DONE BYP", outputs);
   endtask
 
   // CLOCK
@@ -79,6 +81,7 @@ module seq_reset;
     tint = 4'bx;
     gain = 2'bx;
     osel = 1'bx;
+    wpos = 1'bx;
   endtask
 
   initial begin
@@ -93,8 +96,8 @@ module seq_reset;
     // RELEASE
     // START is low from a cycle before the release, because it is the one input read in idle.
     // An unknown START would be taken as low by the simulator's if and prove nothing. The
-    // mode, TINT, GAIN and OSEL stay unknown through the release, since they are only taken
-    // when a frame starts.
+    // mode, TINT, GAIN, OSEL and WPOS stay unknown through the release, since they are only
+    // taken when a frame starts.
     @(posedge clk);
     #(HALF_PERIOD / 2.0) start = 1'b0;
     @(posedge clk);
@@ -107,6 +110,7 @@ module seq_reset;
     tint = 4'd0;
     gain = 2'd2;
     osel = 1'b1;
+    wpos = 1'b1;
     start = 1'b1;
     count_cycles(2, "normal frame");
     start = 1'b0;

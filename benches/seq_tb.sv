@@ -25,13 +25,14 @@ module seq_tb;
   logic [3:0] tint = 4'd1;
   logic [1:0] gain = 2'd0;
   logic       osel = 1'b0;
+  logic       wpos = 1'b0;
   real        i_photo = 1e-9;
   real        i_test = 0.0;
   real        v_log = 3.0;
   real        v_rst = 2.8;
   string      scenario = "power-up";
 
-  logic       rst_px, rs, test, shs, shr, xs, az, xfer, win, done;
+  logic       rst_px, rs, test, shs, shr, xs, az, xfer, win, wlo, done, bypass;
   logic [3:0] gsel;
   logic [1:0] dec;
   real        v_ph, v_out, v_out_sigma;
@@ -41,14 +42,15 @@ module seq_tb;
 
   amilog_seq sequencer (
     .CLK(clk), .RST_N(rst_n), .START(start), .TEST_EN(test_en), .REGION(region), .TINT(tint),
-    .GAIN(gain), .OSEL(osel), .RST_PX(rst_px), .RS(rs), .TEST(test), .SHS(shs), .SHR(shr),
-    .XS(xs), .AZ(az), .XFER(xfer), .GSEL(gsel), .WIN(win), .DEC(dec), .DONE(done)
+    .GAIN(gain), .OSEL(osel), .WPOS(wpos), .RST_PX(rst_px), .RS(rs), .TEST(test), .SHS(shs),
+    .SHR(shr), .XS(xs), .AZ(az), .XFER(xfer), .GSEL(gsel), .WIN(win), .WLO(wlo), .DEC(dec),
+    .DONE(done), .BYP(bypass)
   );
 
   amilog_column column (
     .i_photo(i_photo), .i_test(i_test), .v_log(v_log), .v_rst(v_rst), .RST_PX(rst_px), .RS(rs),
     .TEST(test), .SHS(shs), .SHR(shr), .XS(xs), .AZ(az), .XFER(xfer), .GSEL(gsel), .WIN(win),
-    .v_ph(v_ph), .v_out(v_out), .v_out_sigma(v_out_sigma), .clipped(clipped)
+    .WLO(wlo), .v_ph(v_ph), .v_out(v_out), .v_out_sigma(v_out_sigma), .clipped(clipped)
   );
 
   // TESTER
@@ -65,12 +67,13 @@ module seq_tb;
   // CHECKS
   // Cycle checks are gathered over an interval (a frame, or the rest between frames). Each one
   // that was made in the interval counts once, with its first mismatch as the detail.
-  localparam integer CHECKS = 20;
+  localparam integer CHECKS = 22;
   localparam integer RST_PX_MATCH = 0, RS_MATCH = 1, TEST_MATCH = 2, SHS_MATCH = 3,
                      SHR_MATCH = 4, XS_MATCH = 5, AZ_MATCH = 6, XFER_MATCH = 7, DONE_MATCH = 8,
                      GSEL_MATCH = 9, WIN_MATCH = 10, DEC_MATCH = 11, REST_SWITCHES = 12,
                      XFER_ALONE = 13, GAP_BEFORE_XFER = 14, GAP_AFTER_XFER = 15,
-                     SAMPLES_APART = 16, XS_WITH_SAMPLE = 17, TEST_WITH_RS = 18, KNOWN = 19;
+                     SAMPLES_APART = 16, XS_WITH_SAMPLE = 17, TEST_WITH_RS = 18, KNOWN = 19,
+                     WLO_MATCH = 20, BYPASS_RESET = 21;
 
   integer checks = 0;
   integer failures = 0;
@@ -100,6 +103,8 @@ module seq_tb;
       XS_WITH_SAMPLE:  check_name = "rule.xs_with_sample";
       TEST_WITH_RS:    check_name = "rule.test_with_rs";
       KNOWN:           check_name = "rule.known";
+      WLO_MATCH:       check_name = "frame.WLO";
+      BYPASS_RESET:    check_name = "rule.bypass_in_reset";
       default:         check_name = "unnamed";
     endcase
   endfunction
@@ -152,9 +157,11 @@ module seq_tb;
   logic       sequence_test = 1'b0;
   logic       sequence_linear = 1'b0;
   logic       sequence_window = 1'b0;
+  logic       sequence_low = 1'b0;          // WPOS taken when a normal sequence leaves idle
   logic       left_idle = 1'b0;         // the frame came from idle, so AZ is on from its cycle 0
   logic [3:0] frame_gsel = 4'b1111;
   logic [1:0] frame_dec = 2'd0;
+  logic       frame_wlo = 1'b0;
   string      interval_label = "power-up, rest";
 
   function automatic logic [3:0] gain_code(input logic [1:0] code);
@@ -194,7 +201,17 @@ module seq_tb;
     reset_length = sequence_linear ? 1024 * periods : 4;
     integration_length = sequence_linear ? 16 * periods : 1024 * periods;
     frame_gsel = gain_code(gain);
-    frame_dec = sequence_linear ? 2'd3 - frame_index[1:0] : frame_index[1:0];
+    // A log test reads DEC 0, 1 and 2, then DEC 2 and 3 with the window a decade lower.
+    if (sequence_linear)
+      frame_dec = 2'd3 - frame_index[1:0];
+    else if (frame_index >= 3)
+      frame_dec = frame_index - 1;
+    else
+      frame_dec = frame_index[1:0];
+    if (!sequence_test)
+      frame_wlo = sequence_low;
+    else
+      frame_wlo = !sequence_linear && frame_index >= 3;
     interval = interval + 1;
     interval_label = $sformatf("%s, %s frame %0d (TINT %0d)", scenario, sequence_name(),
                                frame_index, tint);
@@ -213,6 +230,7 @@ module seq_tb;
             sequence_test = test_en;
             sequence_linear = test_en & ~region;
             sequence_window = osel;
+            sequence_low = wpos;
             frame_index = 0;
             begin_frame(1'b1);
           end
@@ -227,7 +245,7 @@ module seq_tb;
               begin_frame(1'b0);
             end else if (!sequence_test) begin
               enter_rest(REST, "rest");
-            end else if (frame_index == (sequence_linear ? 1 : 3)) begin
+            end else if (frame_index == (sequence_linear ? 1 : 4)) begin
               enter_rest(FINISHED, "finished test");
             end else begin
               frame_index = frame_index + 1;
@@ -260,6 +278,12 @@ module seq_tb;
       phase_name = "transfer";
   endfunction
 
+  // The filter bypass is held while RST_N is low and ends at the first clock edge after it.
+  logic bypass_expected = 1'b1;
+
+  always @(posedge clk or negedge rst_n)
+    bypass_expected <= !rst_n;
+
   // COMPARISON
   logic       watching = 1'b0;
   integer     checked_interval = 0;
@@ -278,7 +302,7 @@ module seq_tb;
     integer sampled;
     string  where;
     logic   switches;
-    logic [15:0] outputs;
+    logic [17:0] outputs;
 
     if (interval != checked_interval) begin
       close_interval(checked_label);
@@ -288,7 +312,7 @@ module seq_tb;
     end
 
     // $isunknown of a concatenation reads 1 in Icarus 13, so the reduction is used instead.
-    outputs = {rst_px, rs, test, shs, shr, xs, az, xfer, gsel, win, dec, done};
+    outputs = {rst_px, rs, test, shs, shr, xs, az, xfer, gsel, win, wlo, dec, done, bypass};
     mark(KNOWN, (^outputs) !== 1'bx,
          $sformatf("at %.1f us: outputs %b", $realtime / 1000.0, outputs));
 
@@ -308,6 +332,7 @@ module seq_tb;
       mark(GSEL_MATCH, gsel === frame_gsel,
            $sformatf("%s: %b, expected %b", where, gsel, frame_gsel));
       compare_bit(WIN_MATCH, win, sequence_window, where);
+      compare_bit(WLO_MATCH, wlo, frame_wlo, where);
       if (sequence_test)
         mark(DEC_MATCH, dec === frame_dec,
              $sformatf("%s: %0d, expected %0d", where, dec, frame_dec));
@@ -328,6 +353,8 @@ module seq_tb;
 
     // Rules of the table that hold in every cycle
     where = $sformatf("at %.1f us", $realtime / 1000.0);
+    mark(BYPASS_RESET, bypass === bypass_expected,
+         $sformatf("%s: BYP %b, expected %b", where, bypass, bypass_expected));
     switches = shs | shr | xs | az;
     mark(XFER_ALONE, !(xfer && switches), {where, ": XFER with a sampling switch or AZ"});
     mark(GAP_BEFORE_XFER, !(xfer && !xfer_before && switches_before),
@@ -407,8 +434,8 @@ module seq_tb;
 
   // SEQUENCES
   real    light_current [0:3];
-  real    level [0:3];
-  logic   limited [0:3];
+  real    level [0:4];
+  logic   limited [0:4];
   integer index;
 
   initial begin
@@ -422,8 +449,10 @@ module seq_tb;
     pulse_reset(3);
     wait_cycles(5);
 
-    // Normal frames with START held. GAIN moves in frame 0, and TEST_EN, REGION and OSEL in
-    // frame 1, none of which may reach the frame running. START falls in frame 2, the last.
+    // Normal frames with START held, the window in its lower position. GAIN moves in frame 0,
+    // and TEST_EN, REGION, OSEL and WPOS in frame 1, none of which may reach the frame running.
+    // START falls in frame 2, the last.
+    wpos = 1'b1;
     begin_scenario("normal frames, START held", 1'b0, 1'b1, 4'd1, 2'd1, 1'b1);
     wait_cycles(500);
     gain = 2'd2;
@@ -431,6 +460,7 @@ module seq_tb;
     test_en = 1'b1;
     region = 1'b0;
     osel = 1'b0;
+    wpos = 1'b0;
     wait_frame_cycle(0);
     wait_frame_cycle(700);
     start = 1'b0;
@@ -481,15 +511,16 @@ module seq_tb;
     wait_stage(REST);
     wait_cycles(5);
 
-    // Log test with START held: four frames, then FINISHED while START stays high. TEST_EN,
-    // REGION and OSEL move in frame 0 and must not reach the sequence.
+    // Log test with START held: five frames, then FINISHED while START stays high. TEST_EN,
+    // REGION, OSEL and WPOS move in frame 0 and must not reach the sequence.
     v_log = 3.0;
     i_photo = 0.0;
     begin_scenario("log test, START held", 1'b1, 1'b1, 4'd1, 2'd0, 1'b0);
     test_en = 1'b0;
     region = 1'b0;
     osel = 1'b1;
-    for (index = 0; index < 4; index = index + 1)
+    wpos = 1'b1;
+    for (index = 0; index < 5; index = index + 1)
       frame_output(level[index], limited[index]);
     wait_stage(FINISHED);
     wait_cycles(200);
@@ -497,11 +528,17 @@ module seq_tb;
     wait_stage(REST);
     wait_cycles(10);
 
-    // the tester's decades fall from 20 nA at DEC 0
-    for (index = 1; index < 4; index = index + 1)
-      check("test_log.falling", level[index - 1] - level[index] >= MIN_DECADE_STEP,
-            $sformatf("DEC %0d to %0d: output %.4f V to %.4f V", index - 1, index,
-                      level[index - 1], level[index]));
+    // The tester's decades fall from 20 nA at DEC 0. Frames 2 and 3 read the same decade, and
+    // with the window off the lower position must not move the output.
+    wpos = 1'b0;
+    for (index = 1; index < 5; index = index + 1)
+      if (index == 3)
+        check("test_log.common_decade", level[3] - level[2] < 0.005 && level[2] - level[3] < 0.005,
+              $sformatf("DEC 2 twice: output %.4f V, then %.4f V", level[2], level[3]));
+      else
+        check("test_log.falling", level[index - 1] - level[index] >= MIN_DECADE_STEP,
+              $sformatf("frames %0d to %0d: output %.4f V to %.4f V", index - 1, index,
+                        level[index - 1], level[index]));
 
     // Linear test, START dropped in frame 0 and raised in frame 1: it runs to its end and waits
     v_log = 2.4;
@@ -528,7 +565,7 @@ module seq_tb;
     wait_stage(REST);
     wait_cycles(5);
     v_log = 3.0;
-    // GAIN moves in frame 1 of the log test, and frames 2 and 3 must take it.
+    // GAIN moves in frame 1 of the log test, and frames 2 to 4 must take it.
     begin_scenario("log test, TINT 2, START dropped", 1'b1, 1'b1, 4'd2, 2'd2, 1'b1);
     start = 1'b0;
     wait_frame_cycle(0);

@@ -10,6 +10,7 @@ from measure import raw  # noqa: E402
 SHIFTERS = [("rst", True, "rsth", "rstb"), ("rs", False, "rsh", "rshb"), ("test", False, "testh", "testhb"),
             ("shs", True, "shsh", "shshb"), ("shr", True, "shrh", "shrhb"), ("xs", True, "xsh", "xshb"),
             ("az", True, "azh", "azhb"), ("xfer", False, "xfh", "xfhb"), ("win", False, "winh", "winhb"),
+            ("wlo", False, "wloh", "wlohb"), ("byp", True, "byph", "byphb"),
             ("g0", True, "g0h", "g0hb"), ("g1", True, "g1h", "g1hb"), ("g2", True, "g2h", "g2hb"),
             ("g3", True, "g3h", "g3hb")]
 LEVEL_TOLERANCE = 0.1  # share of VDD

@@ -26,6 +26,7 @@ VTEN TEN 0 PWL(0 {vdd_d} {tdlin - 10*tclk} {vdd_d} {tdlin - 10*tclk + 2n} 0
 + {tlog - 50*tclk} 0 {tlog - 50*tclk + 2n} {vdd_d} {tdiode - 5*tclk} {vdd_d} {tdiode - 5*tclk + 2n} 0)
 VREG REGS 0 PWL(0 0 {tlog - 50*tclk} 0 {tlog - 50*tclk + 2n} {vdd_d})
 VOSEL OSELS 0 PWL(0 0 {tlog - 50*tclk} 0 {tlog - 50*tclk + 2n} {vdd_d})
+VWPOS WPOSS 0 0
 .else
 .include $ROOT/benches/include/column_bench.inc
 .include $ROOT/benches/include/route.inc
@@ -53,7 +54,7 @@ BIPH PH 0 I = time < {tdiode0 + 2*tclk} ? 0 : 20n*pow(10, -floor((time - {tdiode
 .control
 set num_threads=1
 if pass = 1
-  save v(rst_px_drv) v(rs_drv) v(test_drv) v(shs_drv) v(shr_drv) v(xs_drv) v(az_drv) v(xfer_drv) v(g0_drv) v(g1_drv) v(g2_drv) v(g3_drv) v(win_drv) v(dec0_drv) v(dec1_drv) v(done_drv)
+  save v(rst_px_drv) v(rs_drv) v(test_drv) v(shs_drv) v(shr_drv) v(xs_drv) v(az_drv) v(xfer_drv) v(g0_drv) v(g1_drv) v(g2_drv) v(g3_drv) v(win_drv) v(wlo_drv) v(dec0_drv) v(dec1_drv) v(done_drv) v(byp_drv)
   run
   write logic.raw
 else

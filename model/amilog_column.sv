@@ -31,6 +31,7 @@ module amilog_column #(
   // SAMPLING AND GAIN STAGE
   parameter real V_CM       = 1.0,      // V
   parameter real V_WINDOW   = 0.0,      // VW - VRW with the window on, V
+  parameter real V_WINDOW_LOW = 0.0,    // the same with the window one decade lower (WLO), V
   parameter real GAIN_ERR   = -0.031,   // relative gain error of the transistor stage at gain 1
   parameter real OFFSET     = -0.020,   // output at zero difference at gain 1, V, grows with the gain
   parameter real V_OUT_LOW  = 0.3,      // output range, V
@@ -55,6 +56,7 @@ module amilog_column #(
   input  logic       XFER,
   input  logic [3:0] GSEL,
   input  logic       WIN,
+  input  logic       WLO,
   output real        v_ph,       // photodiode node, V
   output real        v_out,      // output into the ADC load, V
   output real        v_out_sigma,  // rms noise of the last transferred output, V
@@ -280,7 +282,7 @@ module amilog_column #(
       v_out = V_CM;
     if (XFER && !xfer_last) begin
       gain = actual_gain(nominal_gain(GSEL));
-      level = V_CM + gain * (v_reset - v_signal + (WIN ? V_WINDOW : 0.0))
+      level = V_CM + gain * (v_reset - v_signal + (WIN ? (WLO ? V_WINDOW_LOW : V_WINDOW) : 0.0))
               + output_offset(nominal_gain(GSEL));
       sigma = gain * $sqrt(signal_variance + reset_variance + V_CHAIN * V_CHAIN);
       if (NOISE != 0)

@@ -24,8 +24,13 @@
 //   gap                       R + N + 16
 //   XFER                      R + N + 17 4 cycles, DONE at R + N + 20
 //
-// A log test is four frames (DEC 0, 1, 2, 3) and a linear test two (DEC 3, 2),
-// back to back. Normal frames follow each other while START stays high.
+// A log test is five frames back to back: DEC 0, 1 and 2 with the window in its upper
+// position, then DEC 2 and 3 with it one decade lower (WLO), so each position spans two
+// decades and the 200 pA decade is read in both. A linear test is two frames (DEC 3, 2).
+// Normal frames follow each other while START stays high, with the window position WPOS.
+//
+// BYP is asserted while RST_N holds the sequencer in reset and drops at the first clock
+// after it, so the bias filters charge through their bypass at power-up.
 
 module amilog_seq (
   input  logic       CLK,
@@ -36,6 +41,7 @@ module amilog_seq (
   input  logic [3:0] TINT,
   input  logic [1:0] GAIN,     // gain - 1
   input  logic       OSEL,
+  input  logic       WPOS,     // window position of normal frames, 1 one decade lower
   output logic       RST_PX,
   output logic       RS,
   output logic       TEST,
@@ -46,8 +52,10 @@ module amilog_seq (
   output logic       XFER,
   output logic [3:0] GSEL,
   output logic       WIN,
+  output logic       WLO,
   output logic [1:0] DEC,
-  output logic       DONE
+  output logic       DONE,
+  output logic       BYP
 );
 
   typedef enum logic [3:0] {
@@ -65,7 +73,7 @@ module amilog_seq (
   phase_t      phase, phase_next;
   logic [15:0] count, count_next;    // cycles left in the phase, minus one
   logic [3:0]  periods, periods_next;
-  logic [1:0]  frame, frame_next;
+  logic [2:0]  frame, frame_next;
   logic        test_mode, test_mode_next;
   logic        linear, linear_next;
   logic        begin_frame;
@@ -96,7 +104,7 @@ module amilog_seq (
         count_next = '0;
         if (START) begin
           begin_frame = 1'b1;
-          frame_next  = 2'd0;
+          frame_next  = 3'd0;
         end
       end
 
@@ -144,11 +152,11 @@ module amilog_seq (
               begin_frame = 1'b1;
             else
               phase_next = IDLE;
-          end else if (frame == (linear ? 2'd1 : 2'd3)) begin
+          end else if (frame == (linear ? 3'd1 : 3'd4)) begin
             phase_next = FINISHED;
           end else begin
             begin_frame = 1'b1;
-            frame_next  = frame + 2'd1;
+            frame_next  = frame + 3'd1;
           end
         end
 
@@ -250,7 +258,7 @@ module amilog_seq (
       phase     <= IDLE;
       count     <= '0;
       periods   <= 4'd1;
-      frame     <= 2'd0;
+      frame     <= 3'd0;
       test_mode <= 1'b0;
       linear    <= 1'b0;
     end else begin
@@ -278,6 +286,7 @@ module amilog_seq (
       DONE   <= 1'b0;
       GSEL   <= 4'b1111;
       WIN    <= 1'b0;
+      WLO    <= 1'b0;
       DEC    <= 2'd0;
     end else begin
       RST_PX <= rst_px_next;
@@ -290,7 +299,9 @@ module amilog_seq (
       XFER   <= xfer_next;
       DONE   <= done_next;
 
-      // Window and gain are held for a whole sequence or frame.
+      // Window and gain are held for a whole sequence or frame. The window moves one decade
+      // lower at the fourth frame of a log test, on the edge at which the third frame's
+      // transfer ends.
       if (phase == IDLE && START)
         WIN <= OSEL;
       if (begin_frame) begin
@@ -300,14 +311,31 @@ module amilog_seq (
           2'd2: GSEL <= 4'b0011;
           default: GSEL <= 4'b0001;
         endcase
-        if (!test_mode_next)
+        if (!test_mode_next) begin
           DEC <= 2'd0;
-        else if (linear_next)
-          DEC <= ~frame_next;
-        else
-          DEC <= frame_next;
+          if (phase == IDLE)
+            WLO <= WPOS;
+        end else if (linear_next) begin
+          DEC <= ~frame_next[1:0];
+          WLO <= 1'b0;
+        end else begin
+          case (frame_next)
+            3'd0:       DEC <= 2'd0;
+            3'd1:       DEC <= 2'd1;
+            3'd2, 3'd3: DEC <= 2'd2;
+            default:    DEC <= 2'd3;
+          endcase
+          WLO <= (frame_next >= 3'd3);
+        end
       end
     end
   end
+
+  // FILTER BYPASS
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N)
+      BYP <= 1'b1;
+    else
+      BYP <= 1'b0;
 
 endmodule

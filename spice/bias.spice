@@ -1,4 +1,4 @@
-.subckt bias IBIAS NB IB_OTA IB_REF IB_TST VTB VDD VSS
+.subckt bias IBIAS NB IB_OTA IB_REF IB_TST VTB BYP BYPB VDD VSS
 * input mirror
 XMN0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2  ; 10 uA reference, long L for matching
 XMN1 PB IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2  ; 10 uA into the pmos diode

@@ -1,4 +1,4 @@
-.subckt column PH VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN VDD VDD_D VSS
+.subckt column PH VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN WLO BYP VDD VDDA VDD_D VSS
 * LEVEL SHIFTERS
 XLRST RST_PX RSTH RSTB VDD VDD_D VSS ls  ; pixel reset is a pmos, so it takes OUTB
 XLRS RS RSH RSHB VDD VDD_D VSS ls
@@ -13,6 +13,8 @@ XLG1 G1 G1H G1HB VDD VDD_D VSS ls
 XLG2 G2 G2H G2HB VDD VDD_D VSS ls
 XLG3 G3 G3H G3HB VDD VDD_D VSS ls
 XLWIN WIN WINH WINHB VDD VDD_D VSS ls
+XLWLO WLO WLOH WLOHB VDD VDD_D VSS ls
+XLBYP BYP BYPH BYPHB VDD VDD_D VSS ls
 
 * PIXELS
 * row 0 is read, rows 1 to 15 are held in reset with their row select and test switch off
@@ -38,11 +40,12 @@ Cw_TLINE TLINE VSS 0.15p  ; test line, 16 rows
 * READOUT
 XSRC COL NB VSS colsrc
 XCDS COL X VCM VW VRW SHSH SHSHB SHRH SHRHB XSH XSHB XFH XFHB VDD VSS cds
-XGAIN X VCM VOUT AZH AZHB XFH XFHB G0H G1H G2H G3H G0HB G1HB G2HB G3HB IBO VDD VSS gainstage
+XGAIN X VCM VOUT AZH AZHB XFH XFHB G0H G1H G2H G3H G0HB G1HB G2HB G3HB IBO VDDA VSS gainstage  ; own supply pin, so a bench can probe its current
+Cw_X X VSS 20f  ; summing node route, about 150 um of Metal2 and Metal3 from the cds switches to the core's pin
 Cw_VOUT VOUT VSS 100f  ; output route from the drawn core to the column edge
 
 * REFERENCES AND TEST INPUT
-XBIAS IBIAS NB IBO IBR IBT VTB VDD VSS bias
-XREF IBR VCM VW VRW WINH WINHB VRST VLOG VDD VSS refgen
+XBIAS IBIAS NB IBO IBR IBT VTB BYPH BYPHB VDD VSS bias
+XREF IBR VCM VW VRW WINH WINHB WLOH WLOHB BYPH BYPHB VRST VLOG VDD VSS refgen
 XTIN ITEST TLINE TSTG TESTH TESTHB IBT VTB VDD VSS testin
 .ends column

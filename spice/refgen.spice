@@ -1,4 +1,4 @@
-.subckt refgen IB VCM VW VRW WIN WINB VRST VLOG VDD VSS
+.subckt refgen IB VCM VW VRW WIN WINB WLO WLOB BYP BYPB VRST VLOG VDD VSS
 * BIAS
 XMB IB IB VSS VSS sg13_hv_nmos w=10u l=2u ng=1  ; 5 uA diode, also the reference of the window replica
 XMB1 PRD IB VSS VSS sg13_hv_nmos w=10u l=2u ng=1  ; 5 uA into the pmos diode, equal to XMB

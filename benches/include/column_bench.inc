@@ -1,6 +1,6 @@
 * COLUMN ON THE BENCH
 * needs the V_LOG source VLOGS and the photocurrent source on PH; the switch inputs RST_PX, RS,
-* TEST, SHS, SHR, XS, AZ, XFER, G0 to G3 and WIN come from sequenced.inc or controls.inc
+* TEST, SHS, SHR, XS, AZ, XFER, G0 to G3, WIN, WLO and BYP come from sequenced.inc or controls.inc
 .include spice/column.spice
 .include benches/include/photodiode.inc
 
@@ -20,6 +20,6 @@ IBIAS VDD IBIAS 10u
 RBIAS VDD IBIAS 100meg  ; bias source output resistance
 
 * COLUMN
-XCOL PH VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN VDD VDD_D 0 column
+XCOL PH VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN WLO BYP VDD VDD VDD_D 0 column
 XPD PH 0 photodiode
 CADC VOUT 0 2p  ; ADC sampling load

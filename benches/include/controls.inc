@@ -38,10 +38,12 @@ RXF XFA XFER 1k
 VDONE1 DNA 0 PULSE(0 {vdd_d} {tsig + 20*tclk} {redge} {redge} {tclk - redge} {tframe})
 RDONE DNA DONE 1k
 
-* gain, window and test held; gain 1 closes all four groups, gain 4 only G0
+* gain, window, test and filter bypass held; gain 1 closes all four groups, gain 4 only G0
 VTEST TEST 0 0
 VG0 G0 0 {vdd_d}
 VG1 G1 0 {(gain < 3.5 ? 1 : 0)*vdd_d}
 VG2 G2 0 {(gain < 2.5 ? 1 : 0)*vdd_d}
 VG3 G3 0 {(gain < 1.5 ? 1 : 0)*vdd_d}
 VWIN WIN 0 0
+VWLO WLO 0 0
+VBYP BYP 0 0

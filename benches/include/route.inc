@@ -26,9 +26,13 @@ Rw_g3 G3_DRV G3 500
 Cw_g3 G3 0 100f
 Rw_win WIN_DRV WIN 500
 Cw_win WIN 0 100f
+Rw_wlo WLO_DRV WLO 500
+Cw_wlo WLO 0 100f
 Rw_dec0 DEC0_DRV DEC0 500
 Cw_dec0 DEC0 0 100f
 Rw_dec1 DEC1_DRV DEC1 500
 Cw_dec1 DEC1 0 100f
 Rw_done DONE_DRV DONE 500
 Cw_done DONE 0 100f
+Rw_byp BYP_DRV BYP 500
+Cw_byp BYP 0 100f

@@ -2,7 +2,7 @@
 * The logic pass of a sequenced bench: the co-simulated RTL, its kit drivers, the route and the
 * level shifters' input capacitance as its load. Needs .params tint, tint_later and tint_at
 * (TINT 1 to 15), gain (1 to 4) and tclk, the .model amilog_seq_sim line and the sources STARTS,
-* TEN, REGS and OSELS (modes.inc has them held).
+* TEN, REGS, OSELS and WPOSS (modes.inc has them held).
 .include benches/include/sequencer.inc
 
 * CLOCK AND STATIC INPUTS
@@ -18,6 +18,7 @@ RSTART STARTS START 1k
 RTEN TEN TEST_EN 1k
 RREG REGS REGION 1k
 ROSEL OSELS OSEL 1k
+RWPOS WPOSS WPOS 1k
 VGA0 GA0 0 {(gain - 1 - 2*floor((gain - 1)/2))*vdd_d}
 RGA0 GA0 GAIN0 1k
 VGA1 GA1 0 {floor((gain - 1)/2)*vdd_d}
@@ -33,8 +34,9 @@ RTI2 TI2 TINT2 1k
 VTI3 TI3 0 PWL(0 {tbit(tint, 3)} {tint_at} {tbit(tint, 3)} {tint_at + 2n} {tbit(tint_later, 3)})
 RTI3 TI3 TINT3 1k
 
-XSEQ CLK RST_N START TEST_EN REGION OSEL GAIN0 GAIN1 TINT0 TINT1 TINT2 TINT3
-+ RST_PX_DRV RS_DRV TEST_DRV SHS_DRV SHR_DRV XS_DRV AZ_DRV XFER_DRV G0_DRV G1_DRV G2_DRV G3_DRV WIN_DRV DEC0_DRV DEC1_DRV DONE_DRV VDD_D 0 sequencer
+XSEQ CLK RST_N START TEST_EN REGION OSEL WPOS GAIN0 GAIN1 TINT0 TINT1 TINT2 TINT3
++ RST_PX_DRV RS_DRV TEST_DRV SHS_DRV SHR_DRV XS_DRV AZ_DRV XFER_DRV G0_DRV G1_DRV G2_DRV G3_DRV WIN_DRV WLO_DRV
++ DEC0_DRV DEC1_DRV DONE_DRV BYP_DRV VDD_D 0 sequencer
 
 .include benches/include/route.inc
 
@@ -59,3 +61,5 @@ CLS_G1 G1 0 21f
 CLS_G2 G2 0 21f
 CLS_G3 G3 0 21f
 CLS_WIN WIN 0 21f
+CLS_WLO WLO 0 21f
+CLS_BYP BYP 0 21f

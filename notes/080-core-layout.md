@@ -30,7 +30,7 @@ The sizes follow the kit's current ratings (SG13G2 process specification, sectio
 | XMPO sources, Via1 | 125 uA | 52 cuts | 21 mA |
 | XMNO sources, Via1 | 125 uA | 13 cuts | 5.2 mA |
 
-The output current itself leaves the output devices on VOUT, a signal wire, through single Via2 cuts at its track (125 uA quiescent against 0.4 mA).
+The output current itself leaves on VOUT, a signal wire, and passes a single Via2 cut where each output device's riser meets the VOUT track (125 uA quiescent against 0.4 mA).
 
 The drop was measured once on an RC extraction at tt: a copy of signoff/core.toml with `parasitics = "rc"` and a copy of benches/core_settle.sp that saves the source nodes of XMPO and XMNO (13 each) and measures each against its pin, both in auto-zero (1990 ns) and over the whole run, including the transfer step (`signoff sim rc.toml drop --corner tt`). The same deck on the previous layout gave the 22 mV and 18 mV of the design review (Review of the first release, item N5).
 
@@ -41,7 +41,7 @@ The drop was measured once on an RC extraction at tt: a copy of signoff/core.tom
 
 ## Matching
 
-- The input pair XM1 and XM2 is drawn as four pieces each (40/0.4 um, 4 fingers) in two rows, ABBA over BAAB, so that both devices share one centroid in x and in y. Each row ends in a dummy finger (XMPD, 10/0.4 um) at both ends, with gate, source, drain and body on the tail, so every piece has a neighbour of the same kind. LVS drops the dummies as shorted devices.
+- The input pair XM1 and XM2 is drawn as four pieces each (40/0.4 um, 4 fingers) in two rows, ABBA over BAAB, so that both devices share one centroid in x and in y. Each row has a dummy finger (XMPD, 10/0.4 um) at both ends, with gate, source, drain and body on the tail, so the end pieces see the same neighbours as the inner ones. LVS drops the dummies as shorted devices.
 - The sinks XM3 and XM4, the cascodes XM5 and XM6, XM7 and XM8, and XM9 and XM10 are placed side by side, each pair in one row with equal orientation.
 - The twelve C_F units sit in a 3 x 5 core inside a ring of dummies. Every group has its centroid at the centre of the core (group 1 at the centre, group 0 at three points whose offsets sum to zero, groups 2 and 3 in point-symmetric pairs). The three remaining places of the core are dummies. Every dummy has both plates on VSS.
 - The charge dummy XMAZD lies beside the auto-zero switch XMAZ, and XMXFN and XMXFP beside the switches on X.
@@ -65,8 +65,8 @@ Magic's IHP extraction has no n-well capacitance. The script therefore adds the 
 | LVS | 81 devices and 18 ports match | same run | layout |
 | wiring | 1206 fF, with the 69.6 fF of the well | same run | extracted |
 | core_settle.t_settle_ns | 186.9 (tt), 202.0 (ss_cold), 233.6 (ss_hot), 177.7 (ff_hot) ns, limit 300 ns | same run | extracted |
-| settle.t_settle_ns | 181.48 ns (180.21 ns on the previous layout) | `signoff sim signoff/amilog.toml settle --corner tt` | extracted core, rest schematic |
-| settle.step_v | 1.750 V (1.727 V on the previous layout) | same run | extracted core, rest schematic |
+| settle.t_settle_ns | 181.48 ns (180.21 ns on the previous layout, 183.33 ns with `--schematic`) | `signoff sim signoff/amilog.toml settle --corner tt` | extracted core, rest schematic |
+| settle.step_v | 1.750 V (1.727 V on the previous layout, 1.761 V with `--schematic`) | same run | extracted core, rest schematic |
 | slope.slope_mv_dec | 158.37 mV/dec | `signoff sim signoff/amilog.toml slope --corner tt` | extracted core, rest schematic |
 
 The well capacitance and the new layout move core_settle at tt from 186.3 to 186.9 ns and at ss_hot from 232.7 to 233.6 ns (`signoff sim signoff/core.toml core_settle`, previous layout against this one). Run times at tt on this machine: core_settle 35 to 45 s, settle 84 s, slope 142 s. The whole `signoff run signoff/core.toml` takes about 50 s.

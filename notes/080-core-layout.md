@@ -32,7 +32,7 @@ The sizes follow the kit's current ratings (SG13G2 process specification, sectio
 
 The output current itself leaves on VOUT, a signal wire, and passes a single Via2 cut where each output device's riser meets the VOUT track (125 uA quiescent against 0.4 mA).
 
-The drop was measured once on an RC extraction at tt: a copy of signoff/core.toml with `parasitics = "rc"` and a copy of benches/core_settle.sp that saves the source nodes of XMPO and XMNO (13 each) and measures each against its pin, both in auto-zero (1990 ns) and over the whole run, including the transfer step (`signoff sim rc.toml drop --corner tt`). The same deck on the previous layout gave the 22 mV and 18 mV of the design review (Review of the first release, item N5).
+The drop was measured once on an RC extraction at tt: a copy of signoff/core.toml with `parasitics = "rc"` and a copy of benches/core_settle.sp that saves the source nodes of XMPO and XMNO (13 each) and measures each against its pin, both in auto-zero (1990 ns) and over the whole run, including the transfer step (`signoff sim rc.toml drop --corner tt`). The two copies are not kept in the project, because the deck names nodes of one extraction, which change with every layout. The same deck on the previous layout gave the 22 mV and 18 mV of the design review (Review of the first release, item N5).
 
 | supply | auto-zero | worst over the run | previous layout, auto-zero | previous layout, worst |
 |---|---|---|---|---|

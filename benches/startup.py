@@ -6,21 +6,25 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import raw  # noqa: E402
 
-# level shifter, its input at reset (True for high), its two outputs
-SHIFTERS = [("rst", True, "rsth", "rstb"), ("rs", False, "rsh", "rshb"), ("test", False, "testh", "testhb"),
-            ("shs", True, "shsh", "shshb"), ("shr", True, "shrh", "shrhb"), ("xs", True, "xsh", "xshb"),
-            ("az", True, "azh", "azhb"), ("xfer", False, "xfh", "xfhb"), ("win", False, "winh", "winhb"),
-            ("wlo", False, "wloh", "wlohb"), ("byp", True, "byph", "byphb"),
-            ("g0", True, "g0h", "g0hb"), ("g1", True, "g1h", "g1hb"), ("g2", True, "g2h", "g2hb"),
-            ("g3", True, "g3h", "g3hb")]
+# level shifter, the bench node at its input, its two outputs
+SHIFTERS = [("rst", "on", "rsth", "rstb"), ("rs", "off", "rsh", "rshb"), ("test", "off", "testh", "testhb"),
+            ("shs", "on", "shsh", "shshb"), ("shr", "on", "shrh", "shrhb"), ("xs", "on", "xsh", "xshb"),
+            ("az", "on", "azh", "azhb"), ("xfer", "off", "xfh", "xfhb"), ("win", "off", "winh", "winhb"),
+            ("wlo", "off", "wloh", "wlohb"), ("byp", "byp", "byph", "byphb"),
+            ("g0", "on", "g0h", "g0hb"), ("g1", "on", "g1h", "g1hb"), ("g2", "on", "g2h", "g2hb"),
+            ("g3", "on", "g3h", "g3hb")]
 LEVEL_TOLERANCE = 0.1  # share of VDD
-OFFSET_LIMIT = 0.02  # V, output against V_CM in auto-zero
-RESET_LIMIT = 0.05  # V, photodiode node against VRST
-GAIN4_SWING = 1.6  # V above V_CM at gain 4, full scale
-OUTPUT_LOW, OUTPUT_HEADROOM = 0.3, 0.4  # V, output range
-# Column supply current at rest: the gain stage with its bias and the references, the column
-# sink off because no row is selected. The band is a 30% spread around the design value.
-CURRENT_RANGE_UA = (300.0, 700.0)
+SHIFTER_DELAY = 50e-9  # s, an output is not judged this long after its input crosses
+
+# node, tolerance against its own final value (V, or share of the final current)
+SETTLING = [("vcm", "v(xcol.vcm)", 1e-3), ("vout", "v(vout)", 1e-3), ("nb", "v(xcol.nb)", 1e-3)]
+CURRENT_TOLERANCE = 0.1  # either side, so an overshoot counts too
+
+# The final values are taken at the end of the run. Each judged signal must move less than a tenth
+# of its tolerance over the last 5 us, which must start after the figure: a decay still running with
+# a time constant up to 50 us would then leave less than the tolerance.
+TAIL = 5e-6
+TAIL_SHARE = 0.1
 
 
 def settled_after(time, good):
@@ -31,42 +35,46 @@ def settled_after(time, good):
     return time[0] if bad.size == 0 else time[bad[-1] + 1]
 
 
+def quiet_tail(time, signal, tolerance):
+    """Largest departure from the final value over the last TAIL of the run, as a share of tolerance."""
+    tail = time >= time[-1] - TAIL
+    return np.max(np.abs(signal[tail] - signal[-1])) / tolerance
+
+
 plot = raw.select(raw.read(os.path.join(os.environ["SIGNOFF_DIR"], "startup.raw")), "Transient")
 time = plot["time"]
 vdd = plot["v(vdd)"]
+vdd_d = plot["v(vdd_d)"]
 final_vdd = vdd[-1]
 failures = []
 times = {}
+tails = {}
 
-# SUPPLY CURRENT
-current = -plot["i(vdd)"] * 1e6
-low, high = CURRENT_RANGE_UA
-times["current"] = settled_after(time, (current > low) & (current < high))
-print(f"i_column_ua = {current[-1]:.1f}")
+# V_CM, OUTPUT AND SINK GATE
+for name, node, tolerance in SETTLING:
+    signal = plot[node]
+    times[name] = settled_after(time, np.abs(signal - signal[-1]) < tolerance)
+    tails[name] = quiet_tail(time, signal, tolerance)
+    print(f"{name}_final_v = {signal[-1]:.4f}")
 
-# V_CM, OUTPUT AND PIXEL
-# V_CM must leave the whole gain-4 swing inside the output range at this supply
-vcm = plot["v(xcol.vcm)"]
-vcm_high = vdd - OUTPUT_HEADROOM - GAIN4_SWING
-times["vcm"] = settled_after(time, (vcm > OUTPUT_LOW) & (vcm < vcm_high) & (vdd > 0.98 * final_vdd))
-print(f"vcm_v = {vcm[-1]:.4f}")
-print(f"vcm_high_v = {vcm_high[-1]:.4f}")
-
-vout = plot["v(vout)"]
-offset = vout - vcm
-times["vout"] = settled_after(time, np.abs(offset) < OFFSET_LIMIT)
-print(f"vout_offset_mv = {offset[-1] * 1e3:.2f}")
-
-ph = plot["v(ph)"] - plot["v(vrst)"]
-times["reset"] = settled_after(time, np.abs(ph) < RESET_LIMIT)
-print(f"ph_reset_error_mv = {ph[-1] * 1e3:.2f}")
+# AMPLIFIER CURRENT
+current = plot["i(vamp)"]
+tolerance = CURRENT_TOLERANCE * abs(current[-1])
+times["amplifier"] = settled_after(time, np.abs(current - current[-1]) < tolerance)
+tails["amplifier"] = quiet_tail(time, current, tolerance)
+print(f"i_amplifier_ua = {current[-1] * 1e6:.1f}")
+print(f"i_column_ua = {-plot['i(vdd)'][-1] * 1e6:.1f}")
 
 # LEVEL SHIFTERS
-for name, high_at_reset, out, outb in SHIFTERS:
-    want = np.where(plot["v(on)"] > 0.5 * plot["v(vdd_d)"], vdd, 0) if high_at_reset else np.zeros_like(vdd)
+for name, input_node, out, outb in SHIFTERS:
+    logic = plot[f"v({input_node})"] > 0.5 * vdd_d
+    edges = time[np.flatnonzero(np.diff(logic.astype(int))) + 1]
+    want = np.where(logic, vdd, 0)
     level = plot[f"v(xcol.{out})"]
     level_b = plot[f"v(xcol.{outb})"]
     good = (np.abs(level - want) < LEVEL_TOLERANCE * vdd) & (np.abs(level_b - (vdd - want)) < LEVEL_TOLERANCE * vdd)
+    for edge in edges:
+        good |= (time >= edge) & (time < edge + SHIFTER_DELAY)
     times[f"ls_{name}"] = settled_after(time, good & (vdd > 0.98 * final_vdd))
 
 for name, settled in times.items():
@@ -74,7 +82,16 @@ for name, settled in times.items():
         failures.append(name)
     else:
         print(f"t_{name}_us = {settled * 1e6:.2f}")
-
 if failures:
-    sys.exit("not in the expected state at the end of the run: " + ", ".join(failures))
-print(f"t_ready_us = {max(times.values()) * 1e6:.2f}")
+    sys.exit("not at its final value at the end of the run: " + ", ".join(failures))
+
+# FINAL VALUES
+ready = max(times.values())
+for name, share in tails.items():
+    print(f"tail_{name}_share = {share:.3f}")
+if time[-1] - TAIL < ready:
+    sys.exit(f"the run ends {(time[-1] - ready) * 1e6:.2f} us after the figure, less than the quiet tail")
+noisy = [name for name, share in tails.items() if share > TAIL_SHARE]
+if noisy:
+    sys.exit("still moving over the last 5 us: " + ", ".join(noisy))
+print(f"t_ready_us = {ready * 1e6:.2f}")

@@ -16,7 +16,7 @@ XMPN NBD PB VDD VDD sg13_hv_pmos w=6u l=2u ng=1  ; 3 uA
 XMNB NBD NBD VSS VSS sg13_hv_nmos w=4u l=8u ng=1  ; equal to colsrc
 XMRN NBD VSS NB NBD sg13_hv_pmos w=0.5u l=12u ng=1  ; 1.7 MOhm over the corners, own well at NBD
 XCNB NB VSS cap_cmim w=36.5u l=36.5u  ; 2 pF
-XMBN NBD BYP NB VSS sg13_hv_nmos w=1u l=0.45u ng=1  ; shorts the filter while the sequencer holds reset
+XMBN NBD BYP NB VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  ; shorts the filter while the sequencer holds reset; at 1 um its charge at release moved NB 1.2 to 1.7 mV
 
 * test gate level, two VGS above ground so it tracks the test switch
 XMPV VTB PB VDD VDD sg13_hv_pmos w=4u l=2u ng=1  ; 2 uA

@@ -9,7 +9,7 @@ XMPR PRD PRD VDD VDD sg13_hv_pmos w=2.8u l=4u ng=1  ; gm/ID 2.6, one 12.6th of X
 * by a pmos in triode and XCPR, a time constant of 3 to 4 us at power-up.
 XMRP PRD VSS PR PRD sg13_hv_pmos w=0.5u l=20u ng=1  ; 0.65 to 1 MOhm over the corners, own well at PRD
 XCPR VDD PR cap_cmim w=51.6u l=51.6u  ; 4 pF
-XMBP PRD BYPB PR VDD sg13_hv_pmos w=1u l=0.45u ng=1  ; shorts the filter in reset, under 0.2 mV of charge on XCPR at release
+XMBP PRD BYPB PR PRD sg13_hv_pmos w=1u l=0.45u ng=1  ; shorts the filter in reset; well at PRD, since with the body effect of a well at VDD it left PR 64 mV behind at 9 us at ss
 
 * V_CM
 * a pmos follower with its gate at ground, so V_CM is one VSG (about 0.85 V) and ignores VDD;

@@ -1,6 +1,6 @@
-AMILOG test input loop gain and V_CM buffer response
+AMILOG test input loop gain and pin time constant
 
-.param dec0=1 dec1=1 step=0 cpin=15p kick_v=1
+.param dec0=1 dec1=1 step=0 cpin=15p
 * The default abstol of 1 pA would swamp the 20 pA node current. 1e-16 held the time step near
 * 0.2 ns with the pad cell on the pin, so the pin step never finished (notes/072).
 .option abstol=1e-14
@@ -68,15 +68,9 @@ XP15 ph15 vrst vlog col 0 0 0 tline vdd 0 pixel
 Cw_TLINE tline 0 0.15p  ; test line, 16 rows
 XSRC col nb 0 colsrc
 
-* V_CM BUFFER
-VRSTR vrst_ref 0 dc 2.8
-XREF ib_ref vcm vw vrw 0 vdd 0 vdd 0 vdd vrst_ref vlog vdd 0 refgen
-
-* C_R's top plate at XFER, 1 pF through the switch. A 1 V step of its far plate moves 1 pC into V_CM.
-VKICK kick 0 dc 0 pwl(0 0 2u 0 2.001u {kick_v})
-CKICK kick crtop 1p
-RSW crtop vcm 1k
-IZ 0 vcm dc 0 ac 0
+* REFERENCES
+* refgen loads the bias block's reference output; V_CM with its loads is judged in vcm_loop.sp
+XREF ib_ref vcm vw vrw 0 vdd 0 vdd 0 vdd vrst vlog vdd 0 refgen
 
 .control
 set noaskquit
@@ -96,8 +90,6 @@ foreach current 20n 20u
     alterparam cpin = $pad
     reset
     alter vinj acmag=1
-    alter vrstr acmag=0
-    alter iz acmag=0
     ac dec 40 0.1 1g
     let loop = -v(pin) / v(pin_in)
     let mag = db(loop)
@@ -156,62 +148,6 @@ end
 echo tau_pin_ms = $&tau_vp0
 echo tau_line_ms = $&tau_vtl
 echo tau_step_pa = $&step_vp0
-
-* V_CM BUFFER
-* A follower has no loop to open, and its gate sits at ground. Its stability shows as a rise of
-* the output impedance with frequency (peaking against the low-frequency value) and as ringing
-* after a charge kick.
-alter vinj acmag=0
-alter iz acmag=1
-ac dec 40 1k 10g
-let z = mag(v(vcm))
-let z_low = z[0]
-let z_max = vecmax(z)
-let peak = db(z_max / z_low)
-echo vcm_rout_ohm = $&z_low
-echo vcm_zmax_ohm = $&z_max
-echo vcm_peaking_db = $&peak
-alter iz acmag=0
-
-set ring_worst = 0
-foreach sign 1 -1
-  set direction = up
-  if $sign < 0
-    set direction = down
-  end
-  alterparam kick_v = $sign
-  reset
-  tran 0.1n 3u
-
-  * far is the first excursion, back the largest swing past the final level once VCM is halfway home
-  meas tran v_start find v(vcm) at=1.9u
-  meas tran v_end find v(vcm) at=3u
-  if $sign > 0
-    meas tran v_far max v(vcm) from=2u to=3u
-    let v_half = (v_far + v_end) / 2
-    meas tran t_half when v(vcm)=v_half fall=1 td=2u
-    meas tran v_back min v(vcm) from=$&t_half to=3u
-  else
-    meas tran v_far min v(vcm) from=2u to=3u
-    let v_half = (v_far + v_end) / 2
-    meas tran t_half when v(vcm)=v_half rise=1 td=2u
-    meas tran v_back max v(vcm) from=$&t_half to=3u
-  end
-  meas tran v_50ns find v(vcm) at=2.051u
-  let kick_mv = (v_far - v_start) * 1e3
-  let ring = 100 * (v_back - v_end) / (v_end - v_far)
-  if ring < 1e-6
-    let ring = 0
-  end
-  let err_mv = abs(v_50ns - v_end) * 1e3
-  echo vcm_kick_{$direction}_mv = $&kick_mv
-  echo vcm_ring_{$direction}_pct = $&ring
-  echo vcm_err50_{$direction}_mv = $&err_mv
-  if ring > $ring_worst
-    set ring_worst = $&ring
-  end
-end
-echo vcm_ring_pct = $ring_worst
 
 if $fail > 0
   echo Error: a case of the bench could not be measured

@@ -12,7 +12,11 @@ SAMPLE_GAP = 8e-6  # s, between the signal and reset samples at 1 MHz
 AUTOZERO_GAP = 5e-6  # s, from AZ opening to the end of the DONE cycle at 1 MHz
 GAIN = 1
 C_ADC = 2e-12  # F, the ADC's sampling capacitor
-ROLLOFF_DB = 20  # least fall of each density from its peak to the top of the band
+# A phase's band ends with the first decade whose power is below DECADE_SHARE of the power up to it
+# and less than half the decade before. Every decade that the deck computes above it, to 100 GHz and
+# beyond the kit devices' transit frequencies, must stay below the share too, or the phase fails.
+DECADE_SHARE = 0.01
+DECADE_FALL = 0.5
 TABLE_ROWS = 12
 
 
@@ -46,14 +50,31 @@ def integrate(frequency, power, weight=None):
     return np.sum(parts)
 
 
-def rolloff(name, density, weight=None):
-    """Fall of the integrated density, weight included, from its peak to the top of the band."""
-    power = 0.5 * (density[1:] ** 2 + density[:-1] ** 2)
+def converged_band(name, frequency, density, weight=None):
+    """Intervals up to the decade at which the phase's power per decade has fallen."""
+    if np.any(np.abs(np.log10(frequency[[0, -1]]) - np.round(np.log10(frequency[[0, -1]]))) > 1e-6):
+        sys.exit(f"{name}: the band must start and end on whole decades")
+    parts = 0.5 * (density[1:] ** 2 + density[:-1] ** 2) * np.diff(frequency)
     if weight is not None:
-        power = power * weight
-    fall = 10 * np.log10(np.max(power) / power[-1])
-    print(f"rolloff_{name}_db = {fall:.1f}")
-    return fall
+        parts = parts * weight
+    decade = np.floor(np.log10(frequency[:-1]) + 1e-9)
+    first, last = int(decade[0]), int(decade[-1])
+    powers = np.array([np.sum(parts[decade == index]) for index in range(first, last + 1)])
+    shares = powers / np.cumsum(powers)
+
+    falling = [index for index in range(1, len(powers))
+               if shares[index] < DECADE_SHARE and powers[index] < DECADE_FALL * powers[index - 1]]
+    if falling and np.all(shares[falling[0]:] < DECADE_SHARE):
+        index = falling[0]
+        print(f"band_{name}_hz = {10.0 ** (first + index + 1):.0e}")
+        print(f"decade_share_{name}_pct = {100 * shares[index]:.2f}")
+        return decade <= first + index
+
+    table = ", ".join(f"1e{first + index}: {np.sqrt(power) * 1e6:.1f} uV" for index, power in enumerate(powers))
+    print(f"{name}: the power per decade does not stay below {100 * DECADE_SHARE:.0f}% of the phase "
+          f"by {frequency[-1]:.0e} Hz ({table}); the figures below take the whole band")
+    unconverged.append(name)
+    return np.ones(len(parts), dtype=bool)
 
 
 def contributors(label, plot, frequency, weight, total):
@@ -83,13 +104,15 @@ def contributors(label, plot, frequency, weight, total):
     print(f"  {'others':34s} {np.sqrt(rest) * 1e6:7.1f} uV {100 * rest / total:6.1f} %")
 
 
+unconverged = []
+
 # SAMPLING
 # Both samples see the same follower and sink, so their difference is weighted by the
 # double-sampling response, and switch noise sampled twice comes out doubled.
 plot, frequency, density = read_plot("noise_sample.raw")
 weight = band_weight(frequency, SAMPLE_GAP)
+weight = weight * converged_band("sample", frequency, density, weight)
 sampled = GAIN ** 2 * integrate(frequency, density ** 2, weight)
-falls = [rolloff("sample", density, weight)]
 contributors("sample", plot, frequency, weight, sampled / GAIN ** 2)
 
 # AUTO-ZERO
@@ -101,23 +124,23 @@ weight = np.minimum(band_weight(frequency, AUTOZERO_GAP), 1.0)
 corner = 1 / (6 * AUTOZERO_GAP)
 middle = 0.5 * (frequency[1:] + frequency[:-1])
 weight[middle > corner] = 1.0
+weight = weight * converged_band("az", frequency, density, weight)
 autozero = integrate(frequency, density ** 2, weight)
-falls.append(rolloff("az", density, weight))
 contributors("az", plot, frequency, weight, autozero)
 
 # TRANSFER
 # The auto-zero resets C_F but stores no input offset of the amplifier, which reaches the output
 # times 1 + (C_S + C_R)/C_F. Its low-frequency noise is therefore counted in full.
 plot, frequency, density = read_plot("noise_xfer.raw")
-transfer = integrate(frequency, density ** 2)
-falls.append(rolloff("xfer", density))
-contributors("xfer", plot, frequency, None, transfer)
+weight = converged_band("xfer", frequency, density).astype(float)
+transfer = integrate(frequency, density ** 2, weight)
+contributors("xfer", plot, frequency, weight, transfer)
 
 load = BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15) / C_ADC
 
 total = sampled + autozero + transfer + load
 for name, value in (("sample", sampled), ("az", autozero), ("xfer", transfer), ("load", load)):
     print(f"vn_{name}_uv = {np.sqrt(value) * 1e6:.1f}")
-if min(falls) < ROLLOFF_DB:
-    sys.exit(f"a phase's density falls only {min(falls):.1f} dB by the top of its band")
+if unconverged:
+    sys.exit("the noise of " + ", ".join(unconverged) + " has not converged within the band")
 print(f"vn_out_uv = {np.sqrt(total) * 1e6:.1f}")

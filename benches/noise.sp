@@ -72,13 +72,15 @@ BQAZ qaz 0 V = (3*(v(xcol.xgain.top0)-v(xcol.xgain.bottom0)) + (v(xcol.xgain.top
 set num_threads=1
 
 * SIGNAL SAMPLE
-* follower, sink, switches and references across C_S
+* follower, sink, switches and references across C_S. The charge is read on the kit capacitor's
+* own plate node (1, behind its 55 mOhm series resistor): at the pins, that resistor's noise took
+* over above 10 GHz and kept the band from converging.
 alterparam rs=1
 alterparam shs=1
 alterparam xs=1
 alterparam az=1
 reset
-noise v(xcol.xcds.st, xcol.xcds.sb) VPH dec 20 10 10g 1
+noise v(xcol.xcds.xcs.1, xcol.xcds.sb) VPH dec 20 10 100g 1
 setplot noise1
 write noise_sample.raw all
 
@@ -114,7 +116,7 @@ alterparam c_other = $&c_other
 * AUTO-ZERO
 alterparam az=1
 reset
-noise v(qaz) VPH dec 20 10 10g 1
+noise v(qaz) VPH dec 20 10 100g 1
 setplot noise3
 write noise_az.raw all
 
@@ -125,7 +127,7 @@ alterparam xfer=1
 reset
 op
 print v(vout) v(xcol.x)
-noise v(vout) VPH dec 20 10 10g 1
+noise v(vout) VPH dec 20 10 100g 1
 setplot noise5
 write noise_xfer.raw all
 .endc

@@ -30,6 +30,9 @@ given, and moves less than 0.04 mV (or 0.4% of the amplifier's current) over the
 | ss_hot | 9.98 | 9.98 | 9.86 | 9.63 | 7.78 (359.3 uA) | 9.81 |
 | ff_hot | 9.84 | 9.84 | 9.71 | 9.72 | 7.81 (414.0 uA) | 9.81 |
 
+At the crossings (`signoff sim runs/crossings/crossings.toml startup --corner
+ff_hot_3v0,ff_cold_3v6,ss_cold_bcs,ff_hot_wcs`) t_ready is 9.81 to 9.90 us.
+
 The level shifters are judged from the time VDD is within 2% of its final value (9.8 us). With BYP
 never asserted, the same bench at tt (run to 60 us) had V_CM in 1 mV at 27.9 us and NB at 51.3 us,
 and failed because NB still moved 0.31 mV over the last 5 us.

@@ -42,8 +42,10 @@ RXS az_drive xs 1k
 RXSB azb_drive xsb 1k
 
 * V_CM AND ITS LOADS
-* VCMB breaks the net at refgen's pin. With voltage injection T = Z_refgen / Z_loads, the loop whose
-* zeros are the poles of V_CM with its loads (Middlebrook's minor loop gain).
+* VCMB breaks the net at refgen's pin, and with voltage injection T = -v(vcm) / v(vcm_load). The loop
+* runs through the loads' impedance against refgen's, and also through the amplifier's input, X and
+* C_S back into refgen's VRW, which sets T's phase of -90 deg at low frequency. The zeros of 1 + T
+* are the poles of V_CM with its loads.
 XREF ib_ref vcm vw vrw 0 vdd 0 vdd 0 vdd vrst vlog vdd 0 refgen
 VCMB vcm_load vcm dc 0 ac 1
 XCDS col x vcm_load vw vrw shs shsb shr shrb xs xsb xfer xferb vdd 0 cds

@@ -76,7 +76,7 @@ model: setup rtl layout
 # each block's shortest bench at the crossings of the ranges
 crossings: setup rtl layout
 	mkdir -p runs/crossings
-	$(SIGNOFF) sim runs/crossings/crossings.toml readout loop settle hold loop_aux noise ls startup \
+	$(SIGNOFF) sim runs/crossings/crossings.toml readout loop settle hold loop_aux vcm_loop noise ls startup \
 	    --corner ff_hot_3v0,ff_cold_3v6,ss_cold_bcs,ff_hot_wcs -j $(JOBS) --out build/crossings \
 	    2>&1 | tee runs/crossings/$$(date +%Y%m%d-%H%M).log
 

@@ -70,7 +70,7 @@ CRT rt 0 15f
 CRB rb 0 30f
 
 * GAIN STAGE AND LOAD
-XGAIN x vcm vout az azb xfer xferb g0 g1 g2 g3 g0b g1b g2b g3b ib vdd 0 gainstage
+XGAIN x vcm vout vout az azb xfer xferb g0 g1 g2 g3 g0b g1b g2b g3b ib vdd 0 gainstage
 CROUTE vout 0 100f
 CADC vout 0 2p
 

@@ -63,7 +63,7 @@ XLWIN win_in win winb vdd vdd_d 0 ls
 
 * SAMPLING AND GAIN STAGE
 XCDS col x vcm vw vrw shs shsb shr shrb xs xsb xfer xferb vdd 0 cds
-XGAIN x vcm vout az azb xfer xferb g0 g1 g2 g3 g0b g1b g2b g3b ib_ota vdd 0 gainstage
+XGAIN x vcm vout vout az azb xfer xferb g0 g1 g2 g3 g0b g1b g2b g3b ib_ota vdd 0 gainstage
 Cw_X x 0 20f  ; X and output routes between the blocks, as in spice/column.spice
 Cw_VOUT vout 0 100f
 CADC vout 0 2p

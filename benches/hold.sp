@@ -45,7 +45,7 @@ RG3B g3b_drive g3b 1k
 * Sampling and transfer switches open, as after the transfer.
 VCOL col 0 1.6
 XCDS col x vcm vw vrw 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 cds
-XGAIN x vcm vout az azb 0 vdd g0 g1 g2 g3 g0b g1b g2b g3b ib_ota vdd 0 gainstage
+XGAIN x vcm vout vout az azb 0 vdd g0 g1 g2 g3 g0b g1b g2b g3b ib_ota vdd 0 gainstage
 Cw_X x 0 20f  ; X and output routes between the blocks, as in spice/column.spice
 Cw_VOUT vout 0 100f
 CADC vout 0 2p

@@ -44,7 +44,7 @@ RG3B g3b_drive g3b 1k
 VCOL col_drive 0 1.6
 RCOL col_drive col 10k
 XCDS col x vcm vw vrw 0 vdd 0 vdd 0 vdd xfer xferb vdd 0 cds
-XGAIN x vcm vout az azb xfer xferb g0 g1 g2 g3 g0b g1b g2b g3b ib_ota vdd 0 gainstage
+XGAIN x vcm vout vout az azb xfer xferb g0 g1 g2 g3 g0b g1b g2b g3b ib_ota vdd 0 gainstage
 Cw_X x 0 20f  ; X and output routes between the blocks, as in spice/column.spice
 Cw_VOUT vout 0 100f
 CADC vout 0 2p

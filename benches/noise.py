@@ -116,9 +116,10 @@ sampled = GAIN ** 2 * integrate(frequency, density ** 2, weight)
 contributors("sample", plot, frequency, weight, sampled / GAIN ** 2)
 
 # AUTO-ZERO
-# Below 1/(6 gap) the charge left on X is taken again at the transfer, where X sits at the same
-# level, so it is weighted as a double sample. Above, the weight is 1 because the transfer phase
-# counts its own part. C_F carries no such part, since both plates follow X there.
+# The deck gives the charge through the auto-zero switch over C_F. Below 1/(6 gap) the charge left
+# on X is taken again at the transfer, where X sits at the same level, so it is weighted as a double
+# sample. Above, the weight is 1 because the transfer phase counts its own part. C_F carries no such
+# part, since both plates follow X there.
 plot, frequency, density = read_plot("noise_az.raw")
 weight = np.minimum(band_weight(frequency, AUTOZERO_GAP), 1.0)
 corner = 1 / (6 * AUTOZERO_GAP)

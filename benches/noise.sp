@@ -17,8 +17,8 @@ CADC VOUT 0 2p
 
 * PHASES
 * held logic levels; the control block sets one phase at a time. The plates that a phase leaves
-* open would float at the operating point, so every node gets 1e12 Ohm to ground, whose noise
-* current (0.13 fA/rtHz) is far below every other source at the nodes that matter.
+* open would float at the operating point, so every node gets 1e12 Ohm to ground. .noise gives
+* these shunts no generator, and the listed devices sum to each phase's total.
 .option rshunt=1e12
 .param rs=0 shs=0 shr=0 xs=0 az=0 xfer=0
 VRSTPX RST_PX 0 0
@@ -44,29 +44,29 @@ XCOL PH VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3
 * amplifier's operating point lands at a rail. A noiseless 1 nS from the output to the summing
 * node holds it where the auto-zero left it. C_F (1 pF at gain 1) is below 1 GOhm above 160 Hz,
 * so the conductance moves nothing in the band that counts, and a controlled source adds no noise.
-GDC xcol.x VOUT xcol.x VOUT 1n
+* It is tied to the output through the switch's probe, so that in the auto-zero its current is
+* counted with the switch's.
+GDC xcol.x xcol.azo xcol.x xcol.azo 1n
 
-* AUTO-ZERO SAMPLE
-* The charge that stays on the summing node when AZ opens, over C_F: the C_F units behind their
-* group switches, and the rest of X. The rest of X's capacitance (input gates, switch junctions,
-* transfer dummies, extracted wiring) is measured, not summed from devices, because the gain stage
-* is simulated as extracted and its devices are renumbered. In the hold (AZ and XFER open), with
-* VOUT held by 1 F, a current at 100 MHz goes into X; less the current into the C_F units (from
-* their plate voltages), it gives the rest of X's capacitance. At 100 MHz the amplifier's gate
-* nodes, which a held output leaves free, carry a gain near 10, so their fF of extracted coupling
-* to X count as a few fF (at 1 MHz they read as -0.4 pF). The input gates' share is taken at the
-* tail's own motion with X, an approximation for the part against the tail. A unit of the kit's
-* capacitor outside the column gives C_F's unit at the corner. A behavioural source adds no noise;
-* the current probe carries no noise and no DC; RHOLD is 1e15 Ohm outside that one run.
-.param c_other=0 c_unit=83.3f rhold=1e15
+* AUTO-ZERO CHARGE
+* While AZ is closed, the island on X (C_F's top plates behind their group switches, the input
+* gates, the dummies, the junctions and wiring of X) takes charge from outside only through XMAZ.
+* The charge it keeps when AZ opens is therefore the current of the column's probe in series with
+* XMAZ, integrated: a noiseless current-controlled source of gain 1/C_F into 1 F gives that charge
+* over C_F. A source inside the island counts exactly as far as it drives current through XMAZ.
+* Voltages read at the island's pins also held the drop across the devices' own series resistances
+* (plate, junction and gate), where no charge is kept, and did not converge.
+* The probe also carries the current into the few fF on XMAZ's output side (its source junction
+* and overlap, the AZO wire), which is not the island's charge and is C_F/300 of the output noise.
+* Left out are the conducting paths that are off in this phase: the transfer switches of the cds,
+* the groups' hold switches and the reverse-biased junctions on X, with leakage in fA. What of
+* their noise reaches the probe is below 0.3 uV, so what it misses of them is of that order.
+* A unit of the kit's capacitor outside the column gives C_F's unit at the corner.
+.param c_unit=83.3f
 XCUNIT cunit 0 cap_cmim w=7.45u l=7.45u
 RCUNIT cunit 0 1
-IXPROBE 0 xcol.x dc 0 ac 0
-RHOLD VOUT vhold {rhold}
-CHOLD vhold 0 1
-BQAZ qaz 0 V = (3*(v(xcol.xgain.top0)-v(xcol.xgain.bottom0)) + (v(xcol.xgain.top1)-v(xcol.xgain.bottom1))
-+ + 2*(v(xcol.xgain.top2)-v(xcol.xgain.bottom2)) + 6*(v(xcol.xgain.top3)-v(xcol.xgain.bottom3))) / 12
-+ + c_other*v(xcol.x) / (12*c_unit)
+FQAZ 0 qaz v.xcol.vazo {1/(12*c_unit)}
+CQAZ qaz 0 1
 
 .control
 set num_threads=1
@@ -84,37 +84,16 @@ noise v(xcol.xcds.xcs.1, xcol.xcds.sb) VPH dec 20 10 100g 1
 setplot noise1
 write noise_sample.raw all
 
-* CAPACITANCE OF X
-* hold, VOUT held at AC ground, current into X
+* C_F UNIT
+let c_unit = @c.xcunit.c1[capacitance]
+let c_unit_ff = c_unit * 1e15
+echo c_unit_ff = $&c_unit_ff
+alterparam c_unit = $&c_unit
+
+* AUTO-ZERO
 alterparam rs=0
 alterparam shs=0
 alterparam xs=0
-alterparam az=0
-alterparam rhold=1e-3
-reset
-alter ixprobe acmag=1
-ac lin 1 100meg 100meg
-let c_unit = @c.xcunit.c1[capacitance]
-let w = 2*pi*100e6
-let i_f = j(w) * c_unit * (3*(v(xcol.xgain.top0)-v(xcol.xgain.bottom0)) + (v(xcol.xgain.top1)-v(xcol.xgain.bottom1)) + 2*(v(xcol.xgain.top2)-v(xcol.xgain.bottom2)) + 6*(v(xcol.xgain.top3)-v(xcol.xgain.bottom3)))
-let yxx = (1 - i_f) / v(xcol.x)
-let c_other = imag(yxx) / w
-let c_x = c_other + 12*c_unit
-let g_x_us = real(yxx) * 1e6
-echo g_x_us = $&g_x_us
-alter ixprobe acmag=0
-alterparam rhold=1e15
-let c_unit_ff = c_unit * 1e15
-let c_x_ff = c_x * 1e15
-let c_other_ff = c_other * 1e15
-echo c_unit_ff = $&c_unit_ff
-echo c_x_ff = $&c_x_ff
-echo c_x_other_ff = $&c_other_ff
-alterparam c_unit = $&c_unit
-alterparam c_other = $&c_other
-
-* AUTO-ZERO
-alterparam az=1
 reset
 noise v(qaz) VPH dec 20 10 100g 1
 setplot noise3

@@ -49,7 +49,7 @@ RXSB azb_drive xsb 1k
 XREF ib_ref vcm vw vrw 0 vdd 0 vdd 0 vdd vrst vlog vdd 0 refgen
 VCMB vcm_load vcm dc 0 ac 1
 XCDS col x vcm_load vw vrw shs shsb shr shrb xs xsb xfer xferb vdd 0 cds
-XGAIN x vcm_load vout az azb xfer xferb g0 g1 g2 g3 g0b g1b g2b g3b ib_ota vdd 0 gainstage
+XGAIN x vcm_load vout vout az azb xfer xferb g0 g1 g2 g3 g0b g1b g2b g3b ib_ota vdd 0 gainstage
 Cw_X x 0 20f  ; as in the column
 Cw_VOUT vout 0 100f  ; as in the column
 CADC vout 0 2p

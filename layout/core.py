@@ -46,7 +46,7 @@ OTA = {
 DEVICES = {name: (t, *[OTA_PORTS.get(net, net) for net in nets], w, l, ng)
            for name, (t, *nets, w, l, ng) in OTA.items()}
 DEVICES.update({
-    "XMAZ": ("n", "X", "AZ", "VOUT", "VSS", 2, 0.45, 1),
+    "XMAZ": ("n", "X", "AZ", "AZO", "VSS", 2, 0.45, 1),
     "XMAZD": ("n", "X", "AZB", "X", "VSS", 1, 0.45, 1),
     "XMXFN": ("n", "X", "XFERB", "X", "VSS", 8, 0.45, 2),
     "XMXFP": ("p", "X", "XFER", "X", "VDD", 8, 0.45, 2),
@@ -101,7 +101,7 @@ ROWS = [
     ("p", "tail", PAIR_HIGH, ["X", "fold_l", "tail", "fold_r", "VCM"]),
     ("n", "VSS", SWITCHES_N,
      ["X", "top0", "top1", "top2", "top3", "AZ", "AZB", "XFERB", "G0", "VCM", "G0B", "G1", "G1B", "G2", "G2B",
-      "G3", "G3B", "gate_n", "VOUT", "bottom0", "bottom1", "bottom2", "bottom3"]),
+      "G3", "G3B", "gate_n", "VOUT", "AZO", "bottom0", "bottom1", "bottom2", "bottom3"]),
     ("p", "VDD", SWITCHES_P,
      ["X", "top0", "top1", "top2", "top3", "XFER", "G0B", "G1B", "G2B", "G3B", "gate_p",
       "VOUT", "bottom0", "bottom1", "bottom2", "bottom3"]),
@@ -116,8 +116,8 @@ ARRAY_TRACKS = ["top0", "top1", "top2", "top3", "VSS", "bottom0", "bottom1", "bo
 TRUNKS = ["X", "top0", "top1", "top2", "top3",
           "G0B", "G1B", "G2B", "G3B", "IB", "VCM", "bias_p", "cascode_n", "cascode_p", "class_n", "class_p",
           "fold_l", "fold_r", "gate_n", "gate_p", "mirror", "sink_n", "tail", "top_r",
-          "VOUT", "bottom0", "bottom1", "bottom2", "bottom3"]
-PORTS = ["X", "VCM", "VOUT", "AZ", "AZB", "XFER", "XFERB", *(f"G{k}" for k in range(4)), *(f"G{k}B" for k in range(4)), "IB"]
+          "VOUT", "AZO", "bottom0", "bottom1", "bottom2", "bottom3"]
+PORTS = ["X", "VCM", "VOUT", "AZO", "AZ", "AZB", "XFER", "XFERB", *(f"G{k}" for k in range(4)), *(f"G{k}B" for k in range(4)), "IB"]
 SUPPLIES = ("VSS", "VDD")  # straps at the right edge, VSS inside
 
 # N-WELL OF THE PAIR
@@ -377,18 +377,20 @@ class Drawing:
 
     # TRUNKS
     def trunks(self):
-        """Every net with tracks in more than one channel is joined on its Metal3 trunk."""
+        """Every net with tracks in more than one channel is joined on its Metal3 trunk. A port in one channel
+        that has a trunk slot runs its track out to the slot on Metal2 alone, so that its pin is at the edge."""
         for net, tracks in self.tracks.items():
             if net in SUPPLIES:
                 continue
-            if len(tracks) > 1:
-                if net not in TRUNKS:
-                    sys.exit(f"layout/core.py: net {net} runs in {len(tracks)} channels and has no trunk")
+            if len(tracks) > 1 and net not in TRUNKS:
+                sys.exit(f"layout/core.py: net {net} runs in {len(tracks)} channels and has no trunk")
+            if len(tracks) > 1 or net in TRUNKS and net in PORTS:
                 x = snap(0.3 + PITCH * TRUNKS.index(net))
-                for yt in tracks:
-                    self.via(VIA2, x, yt)
-                ys = sorted(tracks)
-                self.rect(M3, x - 0.1, ys[0] - 0.145, x + 0.1, ys[-1] + 0.145)
+                if len(tracks) > 1:
+                    for yt in tracks:
+                        self.via(VIA2, x, yt)
+                    ys = sorted(tracks)
+                    self.rect(M3, x - 0.1, ys[0] - 0.145, x + 0.1, ys[-1] + 0.145)
                 tracks = {yt: (x, high) for yt, (low, high) in tracks.items()}
             for yt, (low, high) in tracks.items():
                 self.rect(M2, low - 0.2, yt - TRACK / 2, max(high + 0.2, low + 0.4), yt + TRACK / 2)

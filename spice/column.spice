@@ -40,7 +40,8 @@ Cw_TLINE TLINE VSS 0.15p  ; test line, 16 rows
 * READOUT
 XSRC COL NB VSS colsrc
 XCDS COL X VCM VW VRW SHSH SHSHB SHRH SHRHB XSH XSHB XFH XFHB VDD VSS cds
-XGAIN X VCM VOUT AZH AZHB XFH XFHB G0H G1H G2H G3H G0HB G1HB G2HB G3HB IBO VDDA VSS gainstage  ; own supply pin, so a bench can probe its current
+XGAIN X VCM VOUT AZO AZH AZHB XFH XFHB G0H G1H G2H G3H G0HB G1HB G2HB G3HB IBO VDDA VSS gainstage  ; own supply pin, so a bench can probe its current
+VAZO VOUT AZO 0  ; current probe of the auto-zero switch, for the noise bench
 Cw_X X VSS 20f  ; summing node route, about 150 um of Metal2 and Metal3 from the cds switches to the core's pin
 Cw_VOUT VOUT VSS 100f  ; output route from the drawn core to the column edge
 

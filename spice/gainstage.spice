@@ -1,4 +1,4 @@
-.subckt gainstage X VCM VOUT AZ AZB XFER XFERB G0 G1 G2 G3 G0B G1B G2B G3B IB VDD VSS
+.subckt gainstage X VCM VOUT AZO AZ AZB XFER XFERB G0 G1 G2 G3 G0B G1B G2B G3B IB VDD VSS
 
 * AMPLIFIER
 XOTA   VCM X VOUT IB VDD VSS ota
@@ -6,7 +6,8 @@ XOTA   VCM X VOUT IB VDD VSS ota
 * AUTO-ZERO SWITCH
 * X sits at V_CM, where the pmos half of a gate would be off, so the switch is an nmos with a half-size dummy on X.
 * The dummy is driven by AZB and takes back the channel charge that the switch leaves on X when AZ opens.
-XMAZ   X       AZ      VOUT    VSS sg13_hv_nmos w=2u l=0.45u ng=1    $ about 0.9 kOhm, keeps 60 deg in auto-zero at ff_hot
+* The switch's output side is a port of its own (AZO), which the column ties to VOUT through a current probe.
+XMAZ   X       AZ      AZO     VSS sg13_hv_nmos w=2u l=0.45u ng=1    $ about 0.9 kOhm, keeps 60 deg in auto-zero at ff_hot
 XMAZD  X       AZB     X       VSS sg13_hv_nmos w=1u l=0.45u ng=1    $ charge injection dummy, half of XMAZ
 
 * TRANSFER CHARGE DUMMIES

@@ -50,14 +50,16 @@ GDC xcol.x xcol.azo xcol.x xcol.azo 1n
 
 * AUTO-ZERO CHARGE
 * While AZ is closed, the island on X (C_F's top plates behind their group switches, the input
-* gates, the dummies, the junctions and wiring of X) takes charge from outside only through XMAZ.
-* The charge it keeps when AZ opens is therefore the current of the column's probe in series with
-* XMAZ, integrated: a noiseless current-controlled source of gain 1/C_F into 1 F gives that charge
-* over C_F. A source inside the island counts exactly as far as it drives current through XMAZ.
-* Voltages read at the island's pins also held the drop across the devices' own series resistances
-* (plate, junction and gate), where no charge is kept, and did not converge.
+* gates, the dummies, the junctions and wiring of X) takes charge from outside only through XMAZ,
+* apart from the paths that are off (below). The charge it keeps when AZ opens is therefore the
+* current of the column's probe in series with XMAZ, integrated: a noiseless current-controlled
+* source of gain 1/C_F into 1 F gives that charge over C_F. A source inside the island counts
+* exactly as far as it drives current through XMAZ.
+* Voltages at the island's pins would also hold the drop across the devices' own series resistances
+* (plate, junction and gate), where no charge is kept, and do not converge.
 * The probe also carries the current into the few fF on XMAZ's output side (its source junction
-* and overlap, the AZO wire), which is not the island's charge and is C_F/300 of the output noise.
+* and overlap, the AZO wire). That charge is not the island's, and over C_F it is about 1/300 of
+* the output's noise voltage.
 * Left out are the conducting paths that are off in this phase: the transfer switches of the cds,
 * the groups' hold switches and the reverse-biased junctions on X, with leakage in fA. What of
 * their noise reaches the probe is below 0.3 uV, so what it misses of them is of that order.

@@ -73,7 +73,7 @@ the transfer in the decade to 10 GHz:
 
 | corner | sample | auto-zero | transfer | ADC load | vn_out_uv | run time |
 |---|---|---|---|---|---|---|
-| tt | 111.1 uV | 74.7 uV | 215.6 uV | 45.5 uV | 257.9 uV | 39 to 52 s |
+| tt | 111.1 uV | 74.7 uV | 215.6 uV | 45.5 uV | 257.9 uV | 34 to 52 s |
 | ff_hot | 123.4 uV | 85.1 uV | 231.3 uV | 48.7 uV | 279.9 uV | 33 s |
 | ss_cold | 102.1 uV | 66.7 uV | 203.6 uV | 43.4 uV | 241.3 uV | 36 s |
 | ss_hot | 114.5 uV | 73.6 uV | 225.0 uV | 48.7 uV | 267.5 uV | 38 s |

@@ -60,9 +60,9 @@ Magic's IHP extraction has no n-well capacitance. The script therefore adds the 
 
 | figure | value | run | source |
 |---|---|---|---|
-| area | 174.8 x 260.8 um (45595 um2) | `signoff run signoff/core.toml` | layout |
+| area | 175.3 x 261.3 um (45813 um2) | `signoff run signoff/core.toml` | layout |
 | DRC | no violation | same run | layout |
-| LVS | 81 devices and 18 ports match | same run | layout |
+| LVS | 81 devices and 19 ports match | same run | layout |
 | wiring | 1206 fF, with the 69.6 fF of the well | same run | extracted |
 | core_settle.t_settle_ns | 186.9 (tt), 202.0 (ss_cold), 233.6 (ss_hot), 177.7 (ff_hot) ns, limit 300 ns | same run | extracted |
 | settle.t_settle_ns | 181.48 ns (180.21 ns on the previous layout, 183.33 ns with `--schematic`) | `signoff sim signoff/amilog.toml settle --corner tt` | extracted core, rest schematic |

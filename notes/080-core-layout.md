@@ -64,8 +64,8 @@ Magic's IHP extraction has no n-well capacitance. The script therefore adds the 
 | DRC | no violation | same run | layout |
 | LVS | 81 devices and 19 ports match | same run | layout |
 | wiring | 1206 fF, with the 69.6 fF of the well | same run | extracted |
-| core_settle.t_settle_ns | 186.9 (tt), 202.0 (ss_cold), 233.6 (ss_hot), 177.7 (ff_hot) ns, limit 300 ns | same run | extracted |
-| settle.t_settle_ns | 181.48 ns (180.21 ns on the previous layout, 183.33 ns with `--schematic`) | `signoff sim signoff/amilog.toml settle --corner tt` | extracted core, rest schematic |
+| core_settle.t_settle_ns | 187.0 (tt), 202.1 (ss_cold), 233.8 (ss_hot), 177.8 (ff_hot) ns, limit 300 ns | same run | extracted |
+| settle.t_settle_ns | 181.6 ns (180.21 ns on the previous layout, 183.33 ns with `--schematic`) | `signoff sim signoff/amilog.toml settle --corner tt` | extracted core, rest schematic |
 | settle.step_v | 1.750 V (1.727 V on the previous layout, 1.761 V with `--schematic`) | same run | extracted core, rest schematic |
 | slope.slope_mv_dec | 158.37 mV/dec | `signoff sim signoff/amilog.toml slope --corner tt` | extracted core, rest schematic |
 

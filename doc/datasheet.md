@@ -87,13 +87,15 @@ The sequencer (rtl/amilog_seq.sv) drives the logic inputs above from these pins.
 | RST_N | in | 1.2 V logic | asynchronous reset, low active |
 | START | in | 1.2 V logic | starts a frame, or a test sequence, from idle |
 | TEST_EN | in | 1.2 V logic | test sequence in place of a normal frame |
-| REGION | in | 1.2 V logic | test region, 0 for two linear frames, 1 for four log decades |
+| REGION | in | 1.2 V logic | test region, 0 for two linear frames, 1 for five log frames |
 | TINT[3:0] | in | 1.2 V logic | integration in units of 1024 cycles (16 cycles in a linear test frame), 0 read as 1 |
 | GAIN[1:0] | in | 1.2 V logic | gain minus 1 |
 | OSEL | in | 1.2 V logic | window mode, registered as WIN at START |
+| WPOS | in | 1.2 V logic | window position of normal frames, 1 one decade lower, registered as WLO at START |
 | RST_PX, RS, TEST, SHS, SHR, XS, AZ, XFER | out | 1.2 V logic | switch controls of the column |
 | GSEL[3:0] | out | 1.2 V logic | feedback groups G0 to G3 |
 | WIN | out | 1.2 V logic | window mode |
+| WLO | out | 1.2 V logic | window one decade lower |
 | DEC[1:0] | out | 1.2 V logic | test current for the tester to sink while TEST is high |
 | DONE | out | 1.2 V logic | high in the last cycle of a frame, output valid for the ADC |
 
@@ -279,21 +281,33 @@ The pad cell leaks far more than 20 pA, which is why the pin current is 1000 tim
 current. Both sides of each mirror of the divider run at equal current density, so a ratio error
 shifts every decade alike and leaves the log slope unchanged. In window mode (OSEL 1) the
 sampling levels follow a replica of the pixel's log level over process, temperature and supply,
-so the four log decades fit the output range at gain 4 with no setting per corner.
+so the log decades fit the output range at gain 4 with no setting per corner. The window has two
+positions. In the upper one (WLO 0) 20 nA, 2 nA and 200 pA are read, and in the lower one (WLO 1)
+the replica runs at a tenth of its current, so 200 pA and 20 pA are read. Each position leaves
+about 380 mV of the output range on either side of its decades at ss_hot, which is several times
+the spread that mismatch gives them (see below).
 
 ## Production test sequence
 
 The tester sets V_LOG, GAIN, OSEL and TINT before each START, holds TEST_EN high and reads VOUT
-at DONE. At 1 MHz the two regions take about 14.5 ms.
+at DONE. At 1 MHz the two regions take about 17.6 ms.
 
 | step | settings | frames | reading |
 |---|---|---|---|
 | linear region | REGION 0, V_LOG 2.4 V, OSEL 0, TINT 1, GAIN 3 (gain 4) | 20 pA then 200 pA, 1061 cycles each: 1024 cycles in reset with TEST on, then 16 cycles of integration | output step between the two frames |
-| log region | REGION 1, V_LOG 3.0 V, OSEL 1, TINT 3, GAIN 3 (gain 4) | 20 nA, 2 nA, 200 pA, 20 pA, 3097 cycles each | log slope over the four decades |
+| log region | REGION 1, V_LOG 3.0 V, OSEL 1, TINT 3, GAIN 3 (gain 4) | 20 nA, 2 nA and 200 pA with WLO 0, then 200 pA and 20 pA with WLO 1, 3097 cycles each | log slope over the four decades, the lower position joined to the upper one at 200 pA |
 
 The testmode bench runs this sequence with the tester on the kit's pad cell and compares it with
-photodiode frames of the same currents. The rows testmode_slope, testmode_linear and
-testmode_window hold the comparison and the window margin.
+photodiode frames of the same currents in both window positions (two normal sequences, WPOS 0
+then 1). The rows testmode_slope, testmode_linear and testmode_window hold the comparison and the
+least window margin of both positions.
+
+The window_mc bench rebuilds the decades' outputs from their parts over mismatch: the read
+pixel's column levels at the node currents that the divider makes, the window level of each
+position, and the gain stage's transfer at gain 4, whose linear range it measures as well (the
+output is linear, within 1% of its gain, from about 0.09 V to VDD - 0.1 V at ss_hot). The row
+testmode_window_mismatch holds the least margin, less three sigma over 20 samples, at tt and
+ss_hot.
 
 ## Records outside CI
 
@@ -308,7 +322,8 @@ simulates its extraction.
   over 3 samples at tt (doc/mismatch.png).
 - runs/crossings/20261223-2200.log, `make crossings`: each block's shortest bench at ff 3.0 V
   70 C, ff 3.6 V 0 C, ss with bcs passives and ff with wcs passives, every row met.
-- runs/attempts/testmode_window.md: the two attempts at the test window's margin at ss_hot.
+- runs/attempts/testmode_window.md: the attempts at the test window's margin at ss_hot, and
+  runs/attempts/testmode_window_mismatch.md those at its margin over mismatch.
 
 ## Known limits and open items
 
@@ -318,9 +333,6 @@ simulates its extraction.
   by its flow (seq_flow) and the gain stage's settling by the settle bench.
 - The auto-zero stores no amplifier offset, so the column has an output offset that grows with
   the gain (see the gain settings). No trim is applied.
-- In the CI run of commit 09c329e (`signoff run signoff/amilog.toml`, schematic with the gain
-  stage extracted) the test window's margin at ss_hot was 43.3 mV, and no mismatch run of the
-  test mode exists.
 - The test input's phase margin at a 20 uA pin current is read from the pin impedance, not from
   the loop gain, so that figure is not a loop margin.
 - The model's load law is fitted with one slope factor, so its log slope differs from the

@@ -66,18 +66,18 @@ alter VLOGF dc = 3.0
 * REFERENCES
 op
 let window = v(vw) - v(vrw)
-let vdd_level = v(vdd)
+set vdd_level = "$&v(vdd)"
 echo v_cm = $&v(vcm)
 echo v_window = $&window
 destroy all
-alter VWLO dc = $&vdd_level
+alter VWLO dc = $vdd_level
 alter VWLOB dc = 0
 op
 let window = v(vw) - v(vrw)
 echo v_window_low = $&window
 destroy all
 alter VWLO dc = 0
-alter VWLOB dc = $&vdd_level
+alter VWLOB dc = $vdd_level
 
 * NODE CAPACITANCE
 * imaginary part of the admittance at 100 kHz, well above the loads' corner at every level used

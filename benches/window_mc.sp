@@ -1,9 +1,6 @@
 AMILOG log test window over mismatch, gain 4, V_LOG 3.0 V, both window positions
-* The decades' outputs are built from their parts, each of which carries its own mismatch: the
-* read pixel's column level at the node current that the divider makes of each pin current, the
-* window level of each position, and the gain stage's transfer at gain 4 (offset, gain and where
-* its output stops being linear), taken from a slow triangle on V_B during the transfer.
-* benches/window_mc.py puts them together.
+* The decades' outputs are built by benches/window_mc.py from parts that each carry their own
+* mismatch, so a sample takes seconds where the testmode bench takes minutes.
 .include $ROOT/benches/include/photodiode.inc
 
 * CURRENT TOLERANCE
@@ -20,7 +17,7 @@ VLOG vlog 0 3.0
 
 * DC STEPS
 * One sweep of VSTEP reads every level from one solution to the next: 0 to 3 are the pin currents
-* of the four decades, 4 the read pixel in reset at 20 nA, 4.75 the window one decade lower. Between
+* of the four decades, 4 the read pixel in reset (pin at 20 nA), 4.75 the window one decade lower. Between
 * the points each control moves smoothly, so no point starts far from its neighbour.
 VSTEP step 0 0
 BWLO wlo 0 V = {vdd}*min(max(v(step) - 4.1, 0), 0.5)/0.5

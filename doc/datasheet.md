@@ -283,9 +283,10 @@ shifts every decade alike and leaves the log slope unchanged. In window mode (OS
 sampling levels follow a replica of the pixel's log level over process, temperature and supply,
 so the log decades fit the output range at gain 4 with no setting per corner. The window has two
 positions. In the upper one (WLO 0) 20 nA, 2 nA and 200 pA are read, and in the lower one (WLO 1)
-the replica runs at a tenth of its current, so 200 pA and 20 pA are read. Each position leaves
-about 380 mV of the output range on either side of its decades at ss_hot, which is several times
-the spread that mismatch gives them (see below).
+the replica runs at a tenth of its current, so 200 pA and 20 pA are read. At ss_hot the least
+margin of the decades inside the output range is 397.8 mV (`signoff sim signoff/amilog.toml
+testmode --corner ss_hot`, schematic with the gain stage extracted), against a mismatch sigma of
+about 21 to 24 mV for each decade (window_mc below).
 
 ## Production test sequence
 
@@ -304,10 +305,12 @@ least window margin of both positions.
 
 The window_mc bench rebuilds the decades' outputs from their parts over mismatch: the read
 pixel's column levels at the node currents that the divider makes, the window level of each
-position, and the gain stage's transfer at gain 4, whose linear range it measures as well (the
-output is linear, within 1% of its gain, from about 0.09 V to VDD - 0.1 V at ss_hot). The row
-testmode_window_mismatch holds the least margin, less three sigma over 20 samples, at tt and
-ss_hot.
+position, and the gain stage's transfer at gain 4, whose linear range it measures as well. At
+ss_hot the output keeps 99% of its mid-range gain from 0.087 to 0.101 V up to 2.893 to 2.909 V
+over 20 samples, well outside the 0.3 V and VDD - 0.4 V that the test is held to (`signoff sim
+-j 2 signoff/amilog.toml window_mc --corner ss_hot --samples 20`, schematic with the gain stage
+extracted). The row testmode_window_mismatch holds the least margin, less three sigma over 20
+samples, at tt and ss_hot.
 
 ## Records outside CI
 

@@ -25,3 +25,22 @@ which moves every decade down by about 0.12 decade of the output slope (about 90
 Attempt 2 meets the three rows at every corner. The margin at ss_hot (43 mV) is thin: the
 decades span 2.19 V of the 2.3 V range there, so mismatch of the replica against the read pixel
 can clip a decade; no mismatch run of the test mode has been made.
+
+## Two window positions
+
+The sequencer now reads the log test in two window positions (20 nA, 2 nA and 200 pA with WLO 0,
+200 pA and 20 pA with WLO 1), and the testmode bench reads photodiode frames in both (WPOS 0, then
+1). The margins below are the least over tester and photodiode frames in each position. Each
+attempt is one run of `signoff sim signoff/amilog.toml testmode --corner C` (schematic, gain stage
+extracted).
+
+| attempt | window replica | corner | upper low | upper high | lower low | lower high | slope error | linear error |
+|---|---|---|---|---|---|---|---|---|
+| 3 | XMD5 8.1/4 um, XMD6 4/20 um | ss_hot | 510.4 mV | 332.4 mV | 372.4 mV | 1187.8 mV | 0.731% | 0.25% |
+| 4 | XMD5 10.4/4 um, XMD6 3.7/20 um | ss_hot | 434.6 mV | 408.1 mV | 397.8 mV | 1162.4 mV | 0.74% | 0.3% |
+| 4 | as above | tt | 615.1 mV | 732 mV | 588 mV | 1382.7 mV | 0.539% | 2.31% |
+
+In attempt 3 the lower position moved the decades by 597 mV against a 729 mV decade, because
+XMD6's long channel carries more than its W/L (notes/103), so the 20 pA decade sat 137 mV below
+the upper position's 200 pA. Attempt 4 sets the ratio to a tenth (3.55 and 0.343 nA at ss_hot)
+and raises the upper current by 1.3, which centres the union of both positions at ss_hot.

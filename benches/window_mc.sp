@@ -17,7 +17,7 @@ VLOG vlog 0 3.0
 
 * DC STEPS
 * One sweep of VSTEP reads every level from one solution to the next: 0 to 3 are the pin currents
-* of the four decades, 4 the read pixel in reset (pin at 20 nA), 4.75 the window one decade lower. Between
+* of the four decades, 4 the read pixel in reset (pin at 20 nA), 5 the window one decade lower. Between
 * the points each control moves smoothly, so no point starts far from its neighbour.
 VSTEP step 0 0
 BWLO wlo 0 V = {vdd}*min(max(v(step) - 4.1, 0), 0.5)/0.5
@@ -87,7 +87,7 @@ write window_mc.raw v(vout) v(shift) v(vcm)
 
 * LEVELS
 option abstol=1e-16
-dc VSTEP 0 5 0.25
+dc VSTEP 0 5 0.5
 let window = v(vw) - v(vrw)
 let node = -i(vtl)
 meas dc col_0 find v(col) at=0
@@ -98,7 +98,7 @@ meas dc col_reset find v(col) at=4
 meas dc node_0 find node at=0
 meas dc node_3 find node at=3
 meas dc window_0 find window at=0
-meas dc window_1 find window at=4.75
+meas dc window_1 find window at=5
 meas dc vcm find v(vcm) at=0
 
 .endc

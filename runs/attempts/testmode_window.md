@@ -44,3 +44,8 @@ In attempt 3 the lower position moved the decades by 597 mV against a 729 mV dec
 XMD6's long channel carries more than its W/L (notes/103), so the 20 pA decade sat 137 mV below
 the upper position's 200 pA. Attempt 4 sets the ratio to a tenth (3.55 and 0.343 nA at ss_hot)
 and raises the upper current by 1.3, which centres the union of both positions at ss_hot.
+
+The bench as it stood before this change no longer runs on the five-frame sequencer: at ss_hot its
+last photodiode START fell inside the longer log test and it read 9 frames of the 12 it expects,
+so there is no time of the old bench on the present logic to compare with. The new bench has 14
+frames (the old one 12). On a shared, loaded machine it took 635 s at tt and 844 s at ss_hot.

@@ -69,7 +69,7 @@ XLAZ az_in az azb vdd vdd_d 0 ls
 XLXFER xfer_in xfer xferb vdd vdd_d 0 ls
 * gain 4: G0 alone, as the sequencer sets it
 XCDS colt x vcm vwt vrwt shs shsb shr shrb xs xsb xfer xferb vdd 0 cds
-XGAIN x vcm vout az azb xfer xferb vdd 0 0 0 0 vdd vdd vdd ib_ota vdd 0 gainstage
+XGAIN x vcm vout vout az azb xfer xferb vdd 0 0 0 0 vdd vdd vdd ib_ota vdd 0 gainstage
 Cw_X x 0 20f  ; routes as in spice/column.spice
 Cw_VOUT vout 0 100f
 CADC vout 0 2p

@@ -37,7 +37,7 @@ VWIN WIN 0 0
 VWLO WLO 0 0
 VBYP BYP 0 0
 
-XCOL PH VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN WLO BYP VDD VDD VDD_D 0 column
+XCOL PH VOUT AZO ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN WLO BYP VDD VDD VDD_D 0 column
 
 * TRANSFER OPERATING POINT
 * In the transfer phase the summing node has no DC path, and through the 1e12 Ohm alone the
@@ -46,29 +46,31 @@ XCOL PH VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3
 * so the conductance moves nothing in the band that counts, and a controlled source adds no noise.
 * It is tied to the output through the switch's probe, so that in the auto-zero its current is
 * counted with the switch's.
-GDC xcol.x xcol.azo xcol.x xcol.azo 1n
+GDC xcol.x AZO xcol.x AZO 1n
 
 * AUTO-ZERO CHARGE
 * While AZ is closed, the island on X (C_F's top plates behind their group switches, the input
 * gates, the dummies, the junctions and wiring of X) takes charge from outside only through XMAZ,
 * apart from the paths that are off (below). The charge it keeps when AZ opens is therefore the
-* current of the column's probe in series with XMAZ, integrated: a noiseless current-controlled
+* current of the bench's probe in series with XMAZ, integrated: a noiseless current-controlled
 * source of gain 1/C_F into 1 F gives that charge over C_F. A source inside the island counts
 * exactly as far as it drives current through XMAZ.
 * Voltages at the island's pins would also hold the drop across the devices' own series resistances
 * (plate, junction and gate), where no charge is kept, and do not converge.
-* The probe also carries the current into the few fF on XMAZ's output side (its source junction
-* and overlap, the AZO wire). That charge is not the island's, and over C_F it is about 1/300 of
-* the output's noise voltage.
+* The probe also carries the current into XMAZ's output side: the route capacitance Cw_AZO of the
+* column, which QAZ takes back out from AZO's voltage (a plain capacitor to ground, so exact), and
+* the few fF of XMAZ's source junction and overlap, about 1/300 of the output's noise voltage.
 * Left out are the conducting paths that are off in this phase: the transfer switches of the cds,
 * the groups' hold switches and the reverse-biased junctions on X, with leakage in fA. What of
 * their noise reaches the probe is below 0.3 uV, so what it misses of them is of that order.
 * A unit of the kit's capacitor outside the column gives C_F's unit at the corner.
-.param c_unit=83.3f
+.param c_unit=83.3f c_azo=100f
 XCUNIT cunit 0 cap_cmim w=7.45u l=7.45u
 RCUNIT cunit 0 1
-FQAZ 0 qaz v.xcol.vazo {1/(12*c_unit)}
+VAZO VOUT AZO 0  ; probe of the auto-zero switch, outside the column
+FQAZ 0 qaz VAZO {1/(12*c_unit)}
 CQAZ qaz 0 1
+BQAZ qazn 0 V = v(qaz) - c_azo*v(AZO)/(12*c_unit)
 
 .control
 set num_threads=1
@@ -91,13 +93,15 @@ let c_unit = @c.xcunit.c1[capacitance]
 let c_unit_ff = c_unit * 1e15
 echo c_unit_ff = $&c_unit_ff
 alterparam c_unit = $&c_unit
+let c_azo = @c.xcol.cw_azo[capacitance]
+alterparam c_azo = $&c_azo
 
 * AUTO-ZERO
 alterparam rs=0
 alterparam shs=0
 alterparam xs=0
 reset
-noise v(qaz) VPH dec 20 10 100g 1
+noise v(qazn) VPH dec 20 10 100g 1
 setplot noise3
 write noise_az.raw all
 

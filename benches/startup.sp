@@ -27,7 +27,7 @@ VBYP BYPS 0 PWL(0 0 10u {vdd_d} {trelease} {vdd_d} {trelease + 2n} 0)
 RBYP BYPS BYP 1k
 
 * COLUMN
-XCOL PH VOUT ITEST IBIAS VRST VLOG ON OFF OFF ON ON ON ON OFF ON ON ON ON OFF OFF BYP VDD VDDA VDD_D 0 column
+XCOL PH VOUT VOUT ITEST IBIAS VRST VLOG ON OFF OFF ON ON ON ON OFF ON ON ON ON OFF OFF BYP VDD VDDA VDD_D 0 column
 XPD PH 0 photodiode
 * The pin carries its package capacitance alone: with the kit's pad cell on it the run had not passed
 * the ramp after 30 minutes at tt, and the pad cell's own start-up belongs to the pad ring.

@@ -541,3 +541,114 @@ not from a fresh review: no part of the architecture changed. Figures marked (CI
      - .ci/run wall time (CI): 1647 s. Earlier runs of this work took 1704 s (6c72437) and
        1810 s (8811e27, the configurations one after the other). Met (30 minutes), with 153 s
        to spare.
+
+Cases from the review of the first release
+------------------------------------------
+
+A review of the signed-off first release found the cases N1 to N18. N1 to N9 are mended here;
+N10 to N18 stand on signoff/pending until their repairs. Two of the fixes changed the
+architecture (the test window's two positions and the filter bypass at start-up), so the changed
+design had one fresh review of its own (cases W1 onward, below). Figures name their runs, on the
+schematics with the gain stage extracted unless the row says otherwise; figures marked (CI) come
+from ``.ci/run`` on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure, status
+   * - N1
+     - At ss_hot (3.0 V, 70 C, gain 4, window on) the log test decades kept 43.3 mV (bottom) and
+       64.3 mV (top) of the output range, while mismatch moved them by about 40 to 48 mV sigma at
+       the output. On the first release's refgen the new mismatch bench gives 8.1 mV mean margin,
+       23.5 mV sigma and -62.3 mV for mean less three sigma at ss_hot, with 6 of 20 samples
+       clipping a decade (runs/attempts/testmode_window_mismatch.md, attempt 0).
+     - high
+     - The log test reads its four decades in two window positions with the 200 pA decade in
+       common. WLO drops the replica to a tenth of its current (XMD5 to XMD6), so the second
+       position sits one decade lower. Replica, pair, mirrors, stack diodes and followers were
+       sized for mismatch (notes/100 to 104). The testmode bench reads tester and photodiode
+       frames in both positions and stitches the slopes at 200 pA. The stage's measured linear
+       range (0.09 V to 2.9 V at ss_hot) lies outside the fixed 0.3 V and VDD - 0.4 V.
+     - testmode_window_mismatch (window_mc, 20 samples, mean less three sigma): PLACEHOLDER_N1.
+       testmode_window and testmode_slope at every corner: PLACEHOLDER_TM.
+   * - N2
+     - startup read the end of the supply ramp. V_CM was 176 mV low there and within 0.25 mV only
+       at 42 to 49 us, and NB reached 1% at 48.6 us, because of the triode filters (XMRP with
+       XCPR, XMRN with XCNB). The amplifier current was not judged.
+     - high
+     - The sequencer holds BYP high in reset until the first clock after RST_N, which shorts
+       both filters (XMBP with its well at PRD, XMBN at 0.5 um for less charge at release,
+       notes/110). The bench judges V_CM, VOUT and NB within 1 mV and the amplifier current
+       through a 0 V probe on VDDA within 10% against their own final values, and every level
+       shifter against its input, and checks that the final values hold over the last 5 us.
+       Without BYP the same bench gives V_CM at 27.9 us and NB at 51.3 us at tt.
+     - startup, every corner: PLACEHOLDER_N2.
+   * - N3
+     - The auto-zero noise term carried 49.6 uV in 0.1 to 1 GHz and 31.9 uV in 1 to 10 GHz, and
+       the roll-off check compared density with its peak. Judged per decade, the term read from
+       voltages on X did not converge by 1 THz, because noise that circulates inside the island
+       (gate, junction and plate resistances, the group switches) counted as charge.
+     - low
+     - Each phase runs to 100 GHz and its band ends at the first decade under 1% of the power
+       up to it and under half the decade before; every higher decade must stay under 1%, or
+       the bench fails. C_S is read on its plate node. The auto-zero switch's output has its own
+       gain stage pin (AZO) with a 0 V probe in the column, and the auto-zero term is that
+       current integrated (notes/111).
+     - noise, every corner: PLACEHOLDER_N3.
+   * - N4
+     - vcm_buffer_peaking was 0 dB by construction (a follower with its gate at ground), so the
+       row could not fail.
+     - low
+     - The row vcm_load_margin takes the least distance |1 + T| of the V_CM follower's loop at
+       refgen's pin from -1, with the CDS and gain stage attached, in transfer at gains 1 and 4
+       and in auto-zero (vcm_loop bench). Below -6 dB the loop has less than about 29 degrees
+       or 6 dB of margin. With XCDEC removed and the follower's gate fed through 1 MOhm it reads
+       -13.6 dB and fails.
+     - vcm_load_margin, every corner: PLACEHOLDER_N4.
+   * - N5
+     - The core's supplies were minimum-width signal wires: one 0.2 um Metal3 trunk and single
+       Via2 cuts carried 370 to 390 uA, at the kit's rating, and RC extraction at tt gave 21.8 mV
+       on VDD and 18.2 mV on VSS at the output devices.
+     - medium
+     - Each device row sits on a 2.5 um rail of Metal1 to Metal3 that runs to 4 um straps of
+       Metal3 and Metal4 at the block's right edge, with via arrays at the kit's 0.48 um pitch
+       and the pins on the straps. Track orders are written in layout/core.py, with no channel
+       router (notes/080, 083).
+     - One RC extraction at tt (notes/080): 0.58 mV on VDD and 0.85 mV on VSS at the output
+       devices (worst 1.16 mV). Met (5 mV). signoff/core.toml (CI): PLACEHOLDER_CORE.
+   * - N6
+     - No fill exclusion over the matched parts, so fill would land in the C_F array, around X
+       and in the pair after sign-off.
+     - medium
+     - nofill on every fill layer over the C_F array with its ring, both Miller capacitors and
+       the pair's well; on Activ and GatPoly it leaves the drawn shapes out, because full cover
+       broke LVS (notes/085).
+     - signoff/core.toml DRC and LVS (CI). Drawn; the kit's density deck was not run.
+   * - N7
+     - The input pair was ABBAABBA in one row with no dummies, XM1 at both ends.
+     - low
+     - Two rows, ABBA over BAAB, with a dummy finger (XMPD, all terminals on the tail) at each
+       row end.
+     - signoff/core.toml LVS (CI): the dummies drop as shorted devices, 81 devices match.
+   * - N8
+     - Nothing checked the C_F centroid: a swapped unit row ("0313D" to "3013D") passed DRC and
+       LVS.
+     - medium
+     - layout/core.py stops unless every C_F group has its unit count and its centroid at the
+       array's centre.
+     - Planted fault tests/faults/core_unit_swap.patch, caught by the build's message "off
+       centre" (signoff/core.toml, CI): PLACEHOLDER_FAULT.
+   * - N9
+     - The extraction missed the pair's n-well capacitance on the tail, and the X route from the
+       CDS to the core had lost its wire load.
+     - low
+     - Cw_X (20 fF) is back in spice/column.spice and in the benches that build the chain from
+       blocks. layout/core.py adds the well to the substrate (69.6 fF at 1.45 V, from 771 um2 and
+       112 um of drawn well and the kit's n-well diode) to Magic's netlist, which both
+       configurations name as the extracted gain stage.
+     - settle and core_settle (CI): PLACEHOLDER_N9.

@@ -1,4 +1,4 @@
-.subckt column PH VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN WLO BYP VDD VDDA VDD_D VSS
+.subckt column PH VOUT AZO ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN WLO BYP VDD VDDA VDD_D VSS
 * LEVEL SHIFTERS
 XLRST RST_PX RSTH RSTB VDD VDD_D VSS ls  ; pixel reset is a pmos, so it takes OUTB
 XLRS RS RSH RSHB VDD VDD_D VSS ls
@@ -41,7 +41,7 @@ Cw_TLINE TLINE VSS 0.15p  ; test line, 16 rows
 XSRC COL NB VSS colsrc
 XCDS COL X VCM VW VRW SHSH SHSHB SHRH SHRHB XSH XSHB XFH XFHB VDD VSS cds
 XGAIN X VCM VOUT AZO AZH AZHB XFH XFHB G0H G1H G2H G3H G0HB G1HB G2HB G3HB IBO VDDA VSS gainstage  ; own supply pin, so a bench can probe its current
-VAZO VOUT AZO 0  ; current probe of the auto-zero switch, for the noise bench
+Cw_AZO AZO VSS 100f  ; auto-zero return from the core's pin, routed beside VOUT and tied to it at the column edge
 Cw_X X VSS 20f  ; summing node route, about 150 um of Metal2 and Metal3 from the cds switches to the core's pin
 Cw_VOUT VOUT VSS 100f  ; output route from the drawn core to the column edge
 

@@ -20,6 +20,6 @@ IBIAS VDD IBIAS 10u
 RBIAS VDD IBIAS 100meg  ; bias source output resistance
 
 * COLUMN
-XCOL PH VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN WLO BYP VDD VDD VDD_D 0 column
+XCOL PH VOUT VOUT ITEST IBIAS VRST VLOG RST_PX RS TEST SHS SHR XS AZ XFER G0 G1 G2 G3 WIN WLO BYP VDD VDD VDD_D 0 column
 XPD PH 0 photodiode
 CADC VOUT 0 2p  ; ADC sampling load

@@ -103,15 +103,19 @@ Records of the runs outside CI (the benches that hold the gain stage run its ext
 | ITEST | 20 nA to 20 uA | tester pin on the kit's analog pad cell, held near 0.8 V in test mode and divided by 1000 onto the test line |
 | IBIAS | 10 uA | bias current input |
 | VRST, VLOG | 2.8 V; 2.4 to 3.0 V | reset level and log reference from the bench |
-| RST_PX, RS, TEST, SHS, SHR, XS, AZ, XFER, G0 to G3, WIN | 1.2 V | switch controls from the sequencer, shifted to 3.3 V inside |
+| RST_PX, RS, TEST, SHS, SHR, XS, AZ, XFER, G0 to G3, WIN, WLO, BYP | 1.2 V | switch controls from the sequencer, shifted to 3.3 V inside |
 | VDD, VDD_D, VSS | 3.3 V, 1.2 V, 0 V | supplies |
 
 The sequencer (rtl/amilog_seq.sv) takes CLK, RST_N, START, TEST_EN, REGION, TINT[3:0],
-GAIN[1:0] and OSEL, and drives the switch controls, GSEL[3:0], DEC[1:0] and DONE. Its frame
-table is at the top of the file. A test runs as one START per region: REGION 0 gives two linear
-frames (20 pA, then 200 pA, 16 TINT cycles each after a 1024 TINT-cycle hold in reset with TEST
-on), REGION 1 the four log decades (20 nA down to 20 pA). The tester sets V_LOG, GAIN, OSEL and
-TINT before each START and follows DEC while TEST is high.
+GAIN[1:0], OSEL and WPOS, and drives the switch controls, GSEL[3:0], DEC[1:0], WLO, BYP and DONE.
+Its frame table is at the top of the file. A test runs as one START per region: REGION 0 gives two
+linear frames (20 pA, then 200 pA, 16 TINT cycles each after a 1024 TINT-cycle hold in reset with
+TEST on), REGION 1 five log frames in two window positions (20 nA, 2 nA and 200 pA with WLO low,
+then 200 pA and 20 pA with WLO high, where the window sits one decade lower). The tester sets
+V_LOG, GAIN, OSEL and TINT before each START and follows DEC while TEST is high. Normal frames
+take the window position from WPOS, latched when a sequence leaves idle. BYP is high while RST_N
+holds the sequencer in reset and falls at the first clock after release; it shorts the filters
+of V_CM's reference and of the sink's gate so that the column is ready soon after power-up.
 
 ## Setting up and running
 

@@ -112,9 +112,17 @@ The sequencer (rtl/amilog_seq.sv) drives the logic inputs above from these pins.
 | CLK | up to 10 MHz | 1 MHz in the long benches |
 | ADC sampling load | 2 pF | |
 | tester pin current | 20 nA to 20 uA | pad cell with 12 to 15 pF of package |
+| RST_N release | after VDD and VDD_D are within range | BYP falls at the first clock after release |
+| log test frame | at least 0.5 ms | the window settles after WLO changes |
 
 The sign-off corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and
-ff_hot (3.6 V, 70 C), with passives following the process. The benches model the photodiode
+ff_hot (3.6 V, 70 C), with passives following the process. RST_N must be held low until both
+supplies are within range. BYP shorts the filters of V_CM's reference and of the sink's gate
+until the first clock after release, and a release during the supply ramp leaves the filters to
+settle from where they were (V_CM within 1 mV only at 22.6 us at tt for a release at 6 us of a
+10 us ramp). A log test frame must last at least 0.5 ms (TINT 3 up to 6 MHz, TINT 5 above),
+because 200 us after WLO changes the window is still 4 to 10 mV from its final level at ff_hot
+and at ss_cold with 3.6 V. The benches model the photodiode
 as 10 fF with a dark current of 1 fA at 27 C that doubles every 8 C.
 
 ## Figures
@@ -331,6 +339,10 @@ simulates its extraction.
 ## Known limits and open items
 
 - Only the gain stage is drawn. Every other block is a schematic with estimated wire loads.
+- No row checks that BYP actually opens the filters after reset: with BYP stuck high the startup
+  figure is unchanged and the chain noise rises from 257.9 to 271.1 uV at tt.
+- window_mc reads its levels from one DC sweep. At ff_hot, outside the row's corners, that sweep
+  settles on a lower window level of -209 mV where a transient gives -48 mV, and the bench stops.
 - Noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
 - No column bench runs the sequencer at 10 MHz. At that clock the sequencer's timing is covered
   by its flow (seq_flow) and the gain stage's settling by the settle bench.

@@ -158,6 +158,10 @@ def netlist_of(folder):
                 schematic.append(line[2:].strip())
     if not extracted and not schematic:
         raise DatasheetError(f"{path}: lists no cell")
+
+    # A netlist of the project's own (extracted = in the configuration) repeats its cell's name
+    # after signoff's line, and is still that cell's extraction.
+    schematic = [cell for cell in schematic if cell not in extracted]
     if not schematic:
         return "extracted layout"
     if not extracted:

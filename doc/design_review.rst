@@ -550,7 +550,7 @@ N10 to N18 stand on signoff/pending until their repairs. Two of the fixes change
 architecture (the test window's two positions and the filter bypass at start-up), so the changed
 design had one fresh review of its own (cases W1 onward, below). Figures name their runs, on the
 schematics with the gain stage extracted unless the row says otherwise; figures marked (CI) come
-from ``.ci/run`` on a clean clone.
+from ``.ci/run`` on a clean clone of commit 3788f48 (1890 s, SIGNOFF PASS on both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -574,8 +574,10 @@ from ``.ci/run`` on a clean clone.
        sized for mismatch (notes/100 to 104). The testmode bench reads tester and photodiode
        frames in both positions and stitches the slopes at 200 pA. The stage's measured linear
        range (0.09 V to 2.9 V at ss_hot) lies outside the fixed 0.3 V and VDD - 0.4 V.
-     - testmode_window_mismatch (window_mc, 20 samples, mean less three sigma): PLACEHOLDER_N1.
-       testmode_window and testmode_slope at every corner: PLACEHOLDER_TM.
+     - testmode_window_mismatch (window_mc, 20 samples, mean less three sigma): 308.5 mV at
+       ss_hot and 521.1 mV at tt (CI), met (0).
+       testmode_window and testmode_slope at every corner: least margin 588.4 (tt), 552.4
+       (ss_cold), 391.9 (ss_hot) and 594.5 mV (ff_hot); slope error 0.363 to 0.74% (CI). Met.
    * - N2
      - startup read the end of the supply ramp. V_CM was 176 mV low there and within 0.25 mV only
        at 42 to 49 us, and NB reached 1% at 48.6 us, because of the triode filters (XMRP with
@@ -587,7 +589,8 @@ from ``.ci/run`` on a clean clone.
        through a 0 V probe on VDDA within 10% against their own final values, and every level
        shifter against its input, and checks that the final values hold over the last 5 us.
        Without BYP the same bench gives V_CM at 27.9 us and NB at 51.3 us at tt.
-     - startup, every corner: PLACEHOLDER_N2.
+     - startup, every corner: 9.83 (tt), 9.95 (ss_cold), 9.98 (ss_hot) and
+       9.84 us (ff_hot), set by V_CM (CI). Met (20 us).
    * - N3
      - The auto-zero noise term carried 49.6 uV in 0.1 to 1 GHz and 31.9 uV in 1 to 10 GHz, and
        the roll-off check compared density with its peak. Judged per decade, the term read from
@@ -599,7 +602,8 @@ from ``.ci/run`` on a clean clone.
        the bench fails. C_S is read on its plate node. The auto-zero switch's output has its own
        gain stage pin (AZO) with a 0 V probe in the column, and the auto-zero term is that
        current integrated (notes/111).
-     - noise, every corner: PLACEHOLDER_N3.
+     - noise, every corner: 257.3 (tt), 240.7 (ss_cold), 266.8 (ss_hot) and
+       279.3 uV (ff_hot), every phase converged (CI). Met (400 uV).
    * - N4
      - vcm_buffer_peaking was 0 dB by construction (a follower with its gate at ground), so the
        row could not fail.
@@ -609,7 +613,8 @@ from ``.ci/run`` on a clean clone.
        and in auto-zero (vcm_loop bench). Below -6 dB the loop has less than about 29 degrees
        or 6 dB of margin. With XCDEC removed and the follower's gate fed through 1 MOhm it reads
        -13.6 dB and fails.
-     - vcm_load_margin, every corner: PLACEHOLDER_N4.
+     - vcm_load_margin, every corner: -1.23 (tt), -1.228 (ss_cold), -1.196
+       (ss_hot) and -1.232 dB (ff_hot) (CI). Met (-6 dB).
    * - N5
      - The core's supplies were minimum-width signal wires: one 0.2 um Metal3 trunk and single
        Via2 cuts carried 370 to 390 uA, at the kit's rating, and RC extraction at tt gave 21.8 mV
@@ -620,7 +625,7 @@ from ``.ci/run`` on a clean clone.
        and the pins on the straps. Track orders are written in layout/core.py, with no channel
        router (notes/080, 083).
      - One RC extraction at tt (notes/080): 0.58 mV on VDD and 0.85 mV on VSS at the output
-       devices (worst 1.16 mV). Met (5 mV). signoff/core.toml (CI): PLACEHOLDER_CORE.
+       devices (worst 1.16 mV). Met (5 mV). signoff/core.toml (CI): DRC clean, LVS match, SIGNOFF PASS.
    * - N6
      - No fill exclusion over the matched parts, so fill would land in the C_F array, around X
        and in the pair after sign-off.
@@ -642,7 +647,8 @@ from ``.ci/run`` on a clean clone.
      - layout/core.py stops unless every C_F group has its unit count and its centroid at the
        array's centre.
      - Planted fault tests/faults/core_unit_swap.patch, caught by the build's message "off
-       centre" (signoff/core.toml, CI): PLACEHOLDER_FAULT.
+       centre" (signoff/core.toml, CI): caught ('the command exited with 1 and printed
+       off centre'); core_unit_group caught by LVS.
    * - N9
      - The extraction missed the pair's n-well capacitance on the tail, and the X route from the
        CDS to the core had lost its wire load.
@@ -651,4 +657,74 @@ from ``.ci/run`` on a clean clone.
        blocks. layout/core.py adds the well to the substrate (69.6 fF at 1.45 V, from 771 um2 and
        112 um of drawn well and the kit's n-well diode) to Magic's netlist, which both
        configurations name as the extracted gain stage.
-     - settle and core_settle (CI): PLACEHOLDER_N9.
+     - settle and core_settle (CI): settle 181.6 (tt), 200.8 (ss_cold), 230.2
+       (ss_hot), 169.7 ns (ff_hot); core_settle 187.0, 202.1, 233.8, 177.8 ns. Met (300 ns).
+
+Cases from the fresh review of the changed design
+-------------------------------------------------
+
+The two architecture changes above (two window positions, the filter bypass in reset) and the
+auto-zero probe pin had one fresh review that read only the specification and the changed
+design. Its cases W1 to W5 follow. W1 and W2 were shown by runs of copies of the benches, W3 by
+runs of window_mc and of a separate operating point and transient, and W4 and W5 by reading and
+hand analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure, status
+   * - W1
+     - BYP falls at the first clock after RST_N whether or not the supplies are up. With BYP
+       released at 6 us of the 10 us ramp the startup figure is 22.65 us at tt (V_CM and VOUT
+       at 22.6 us), against 9.83 us with the release after the ramp.
+     - medium
+     - The datasheet's operating conditions require RST_N to be held low until both supplies are
+       within range, as for any power-on reset; the sequencer cannot see the supplies. A counted
+       hold of BYP after release would cost the startup bench a run of about 45 us at every
+       corner, so it is not built.
+     - Datasheet, operating conditions. The startup bench releases BYP at the first clock after
+       the ramp (11 us).
+   * - W2
+     - No row can tell whether the bypass ever opens. With BYP held high for the whole run the
+       startup figure is unchanged (9.83 us at tt), and the chain noise with BYP high is 271.1 uV
+       against 257.9 uV, far inside 400 uV. A polarity slip of BYPH and BYPHB at XREF or XBIAS
+       would fail nothing.
+     - low
+     - Open: the startup bench is to drive BYP from the sequencer and check after release that
+       the filters are in.
+     - signoff/pending, bypass_release.
+   * - W3
+     - window_mc reads the lower window level from one DC sweep through the steps where both WLO
+       switches are half on. At ff_hot the sweep and an operating point after it give -209.1 mV
+       where a separate operating point and an 8 ms transient give -48.2 mV, and at ss_cold with
+       3.6 V the sweep stops at step 4.5. At the row's corners the sweep agrees with the
+       separate operating point (-352.17 mV at tt, -296.47 mV at ss_hot).
+     - low
+     - Open: each level is to come from its own solution checked against a transient. At
+       ff_hot the bench now stops ("decade outside the measured transfer"), so the wrong level
+       cannot pass there.
+     - signoff/pending, window_mc_sweep.
+   * - W4
+     - testmode_slope cannot see the window's settling: tester and photodiode sequences switch
+       WLO at the same frame, so an error cancels. 200 us after WLO rises the window is still
+       4.2 mV from its final level at ff_hot and 10.3 mV at ss_cold with 3.6 V, settled by
+       1 ms. A 5 MHz tester clock at TINT 1 would read the lower 200 pA frame about 40 mV off at
+       gain 4 and move the stitched slope by about 2% (hand estimate).
+     - low
+     - The datasheet requires a log test frame of at least 0.5 ms (TINT 3 up to 6 MHz, TINT 5
+       above). The production sequence runs TINT 3 at 1 MHz (3.1 ms a frame).
+     - Datasheet, operating conditions and production test sequence.
+   * - W5
+     - The column held an ideal 0 V source between the gain stage's AZO and VOUT, and the
+       AZO-to-VOUT wire in the auto-zero loop had no route estimate.
+     - low
+     - AZO is a port of the column with a 100 fF route estimate, tied to VOUT at the column's
+       edge. The noise bench holds the probe outside the column and takes the route's charge
+       back out of the auto-zero term.
+     - noise at tt: 257.3 uV, auto-zero term 74.7 uV, converged at 0.75% in its last decade.
+       column at tt: 154.8 mV. startup at tt: 9.83 us. All three figures as in CI. Met.

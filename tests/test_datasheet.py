@@ -167,3 +167,14 @@ def test_sample_range_in_either_order(project):
     values = project / "build" / "signoff" / "column" / "spec" / "values.csv"
     values.write_text(VALUES.replace("ls_delay,ss_cold sample 1,2.767", "ls_delay,ss_cold sample 1,2.811"))
     assert "| 2.795 to 2.811 (2 samples) |" in write(project)
+
+
+def test_own_extracted_netlist_is_layout(tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    (folder / "cells.spice").write_text("* The cells of bench core_settle\n* gainstage, extracted by the project\n"
+                                        "* gainstage\n.subckt gainstage X VOUT\n.ends\n")
+    assert datasheet.netlist_of(str(folder)) == "extracted layout"
+    (folder / "cells.spice").write_text("* The cells of bench settle\n* gainstage, extracted by the project\n"
+                                        "* gainstage\n* cds\n")
+    assert datasheet.netlist_of(str(folder)) == "schematic, gainstage extracted"

@@ -29,7 +29,7 @@ Vatteroni et al., "Linear-Logarithmic CMOS Pixel With Tunable Dynamic Range".
 ## Results
 
 Figures of `signoff run signoff/amilog.toml` as CI ran it (`.ci/run`, empty HOME) on a clean
-clone of commit 09c329e on 2026-12-24, at each corner of the specification: tt (3.3 V, 27 C),
+clone of commit 3788f48 on 2026-12-24, at each corner of the specification: tt (3.3 V, 27 C),
 ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C). The source column says
 which netlist a figure comes from. "Extracted core" means the gain stage (amplifier, feedback
 units and their switches) is its extraction from layout/core.py and the other blocks are
@@ -39,42 +39,45 @@ taken at 70 C at every corner. The chain noise is an estimate from .noise of eac
 kT/C of each sampling, because the circuit is clocked. log_fpn is the sigma over 20 mismatch
 samples at tt, and ls_delay the worst of 20 samples at ss_cold.
 
-That run ended SIGNOFF PASS, with every row met and the four planted faults caught
-(row_select_length, pixel_load_lv, autozero_gap, and the core's own), and signoff/pending empty.
-The column bench at ss_cold took its last retry, with 1e15 Ohm from every node to ground, after
-its operating point failed (notes/017-column-operating-point-at-ss-cold.md), and the knee bench
-at ss_cold and V_LOG 3.0 V took one retry. The core's own configuration, signoff/core.toml,
+That run ended SIGNOFF PASS, with every row met and the five planted faults caught
+(row_select_length, pixel_load_lv, autozero_gap, and the core's core_unit_group and
+core_unit_swap). signoff/pending holds the blocks not drawn yet, the colour array and two open
+review cases (doc/design_review.rst, W2 and W3), and no row. The column bench at ss_cold took its
+last retry, with 1e15 Ohm from every node to ground, after its operating point failed
+(notes/017-column-operating-point-at-ss-cold.md), and the testmode bench at ff_hot took one
+retry (notes/105-testmode-ff-hot-stall.md). The core's own configuration, signoff/core.toml,
 ended SIGNOFF PASS (DRC, LVS, extraction, core_settling). doc/datasheet.md holds the same
 figures, written by `make datasheet` from that run.
 
 | row | bench.figure | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
-| log_slope | slope.slope_mv_dec | >= 90 and <= 210 mV/dec | 156.28 | 140.64 | 182.49 | 182.9 | extracted core | met |
-| knee_shift | knee.knee_ratio | >= 1.5 x | 3.854 | 2.168 | 6.677 | 6.579 | extracted core | met |
-| dynamic_range | model.dr_db | >= 110 dB | 139.19 | 142.12 | 142.12 | 131.17 | model (extracted core) | met |
-| chain_noise | noise.vn_out_uv | <= 400 uV | 263.6 | 246.2 | 272.2 | 285.9 | extracted core | met |
-| settling | settle.t_settle_ns | <= 300 ns | 179.2 | 197.8 | 227.2 | 167.8 | extracted core | met |
-| testmode_slope | testmode.slope_err_pct | <= 10 % | 0.574 | 0.563 | 0.784 | 0.41 | extracted core | met |
-| supply_current | supply.i_col_ua | <= 700 uA | 542.36 |  |  |  | extracted core | met |
-| dynamic_range_120 | model.dr_db | >= 120 dB | 139.19 | 142.12 | 142.12 | 131.17 | model (extracted core) | stretch, met |
-| log_fpn | fpn.vout_log_mv | <= 8 mV | 6.606 (sigma, 20 samples) |  |  |  | extracted core | stretch, met |
-| function_typical | column_typ.min_decade_step_mv | >= 50 mV | 151.3 |  |  |  | extracted core | met |
-| function | column.min_decade_step_mv | >= 50 mV | 152.8 | 137.1 | 178.9 | 179.6 | extracted core | met |
-| stability | loop.pm_deg | >= 60 deg | 71.31 | 72.69 | 72.01 | 66.59 | extracted core | met |
-| startup | startup.t_ready_us | <= 20 us | 9.81 | 9.8 | 9.8 | 9.81 | extracted core | met |
-| model_agreement | model.slope_err_pct | <= 5 % | 1.351 | 1.396 | 1.874 | 2.453 | model against the column (extracted core) | met |
+| log_slope | slope.slope_mv_dec | >= 90 and <= 210 mV/dec | 158.4 | 142.4 | 184.7 | 185.6 | extracted core | met |
+| knee_shift | knee.knee_ratio | >= 1.5 x | 3.859 | 2.169 | 6.625 | 6.728 | extracted core | met |
+| dynamic_range | model.dr_db | >= 110 dB | 139.22 | 142.14 | 142.14 | 131.2 | model (extracted core) | met |
+| chain_noise | noise.vn_out_uv | <= 400 uV | 257.3 | 240.7 | 266.8 | 279.3 | extracted core | met |
+| settling | settle.t_settle_ns | <= 300 ns | 181.6 | 200.8 | 230.2 | 169.7 | extracted core | met |
+| testmode_slope | testmode.slope_err_pct | <= 10 % | 0.538 | 0.544 | 0.74 | 0.363 | extracted core | met |
+| supply_current | supply.i_col_ua | <= 700 uA | 542.1 |  |  |  | extracted core | met |
+| dynamic_range_120 | model.dr_db | >= 120 dB | 139.22 | 142.14 | 142.14 | 131.2 | model (extracted core) | stretch, met |
+| log_fpn | fpn.vout_log_mv | <= 8 mV | 5.167 (sigma, 20 samples) |  |  |  | extracted core | stretch, met |
+| function_typical | column_typ.min_decade_step_mv | >= 50 mV | 153.3 |  |  |  | extracted core | met |
+| function | column.min_decade_step_mv | >= 50 mV | 154.8 | 138.8 | 181.1 | 182.3 | extracted core | met |
+| stability | loop.pm_deg | >= 60 deg | 71.54 | 73.04 | 72.31 | 66.64 | extracted core | met |
+| startup | startup.t_ready_us | <= 20 us | 9.83 | 9.95 | 9.98 | 9.84 | extracted core | met |
+| model_agreement | model.slope_err_pct | <= 5 % | 1.342 | 1.447 | 1.874 | 2.444 | model against the column (extracted core) | met |
 | logic_bench | seq_tb.failures | <= 0  | 0 |  |  |  | RTL and model (Icarus) | met |
 | logic_reset | seq_reset.unknown_outputs | <= 0  | 0 |  |  |  | RTL (Icarus) | met |
 | flow_routed | seq_flow.route_violations | <= 0  | 0 |  |  |  | routed netlist (OpenROAD) | met |
-| flow_setup_slack | seq_flow.setup_slack_ns | >= 0 ns | 69.29 |  |  |  | routed netlist, worst of slow and fast | met |
-| flow_hold_slack | seq_flow.hold_slack_ns | >= 0 ns | 0.106 |  |  |  | routed netlist, worst of slow and fast | met |
+| flow_setup_slack | seq_flow.setup_slack_ns | >= 0 ns | 69.28 |  |  |  | routed netlist, worst of slow and fast | met |
+| flow_hold_slack | seq_flow.hold_slack_ns | >= 0 ns | 0.1056 |  |  |  | routed netlist, worst of slow and fast | met |
 | row_select_drop | readout.rs_drop_mv | <= 10 mV | 2.206 | 5.967 | 6.933 | 1.556 | schematic | met |
-| hold_ringing | hold.hold_ring_pct | <= 1 % | 0.2368 | 0.2615 | 0.3243 | 0.2739 | extracted core | met |
+| hold_ringing | hold.hold_ring_pct | <= 1 % | 0.08175 | 0.08828 | 0.09996 | 0.1186 | extracted core | met |
 | testin_stability | loop_aux.testin_pm_deg | >= 60 deg | 63.58 | 62.49 | 64.01 | 66.64 | schematic | met |
 | testin_pin_settling | loop_aux.tau_pin_ms | <= 0.3 ms | 0.2238 | 0.2057 | 0.2537 | 0.2579 | schematic | met |
-| vcm_buffer_peaking | loop_aux.vcm_peaking_db | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | schematic | met |
-| testmode_linear | testmode.linear_gain_err_pct | >= -10 and <= 10 % | 2.33 | 1.57 | 0.27 | -1.71 | extracted core | met |
-| testmode_window | testmode.window_margin_mv | >= 0 mV | 249.3 | 244.9 | 43.3 | 249.6 | extracted core | met |
+| vcm_load_margin | vcm_loop.vcm_margin_db | >= -6 dB | -1.23 | -1.228 | -1.196 | -1.232 | extracted core | met |
+| testmode_linear | testmode.linear_gain_err_pct | >= -10 and <= 10 % | 2.3 | 1.57 | 0.3 | -1.7 | extracted core | met |
+| testmode_window | testmode.window_margin_mv | >= 0 mV | 588.4 | 552.4 | 391.9 | 594.5 | extracted core | met |
+| testmode_window_mismatch | window_mc.margin_mv | >= 0 mV | 521.1 (mean less 3 sigma, 20 samples) |  | 308.5 (mean less 3 sigma, 20 samples) |  | extracted core | met |
 | ls_delay | ls.t_delay_ns | <= 20 ns |  | 2.795 (worst of 20 samples) |  |  | schematic | met |
 
 ![Output against photocurrent at tt](doc/column_typical.png)
@@ -213,38 +216,45 @@ routed netlist with a 5% derate, one corner at a time (flow/).
 
 ## CI time
 
-The CI run of the table took 1647 s on 8 cores: pytest under 1 s, `signoff run
-signoff/amilog.toml` 1511 s for its spec check and 131 s for its faults, with signoff/core.toml
-(about 100 s) run beside it. The run times below are from that run's folders (first to last file
-of each run), 11,632 s in all. They overlap because signoff runs them side by side, knee and
-column_typ run their V_LOG parts in parallel inside one run, and the model bench runs its gain,
-noise and column runs side by side, so its times are wall times of three simulations. A
-sequenced bench counts both of its passes. The model bench runs eight times: at each corner, and
-again at 70 C for the dynamic range (at ss_hot and ff_hot the second run repeats the first).
+The CI run of the table took 1890 s on 8 cores, over the 30 minutes that CI aims at:
+`signoff run signoff/amilog.toml` took 1745 s for its spec check and 138 s for its faults, with
+signoff/core.toml (about 100 s) run beside it. The run times below are from that run's folders
+(first to last file of each run), 13,889 s in all, against 11,632 s before the two-position test
+window. The growth is the window's mismatch bench (1409 s for 40 samples) and the testmode bench
+(3711 s against 2411 s), which now reads five tester and five photodiode log frames and at ff_hot
+takes a retry (notes/105-testmode-ff-hot-stall.md). The times overlap because signoff runs them
+side by side, knee and column_typ run their V_LOG parts in parallel inside one run, and the model
+bench runs its gain, noise and column runs side by side, so its times are wall times of three
+simulations. A sequenced bench counts both of its passes. The model bench runs eight times: at
+each corner, and again at 70 C for the dynamic range (at ss_hot and ff_hot the second run repeats
+the first).
 
 | bench | corners | seconds (sum of runs) | longest run |
 |---|---|---|---|
-| column | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1312 | 524 |
-| column_typ | tt (1 run) | 379 | 379 |
-| fpn | tt (20 runs) | 643 | 37 |
-| hold | ff_hot, ss_cold, ss_hot, tt (4 runs) | 170 | 44 |
-| knee | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2475 | 874 |
-| loop | ff_hot, ss_cold, ss_hot, tt (4 runs) | 285 | 79 |
-| loop_aux | ff_hot, ss_cold, ss_hot, tt (4 runs) | 672 | 178 |
+| column | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1291 | 474 |
+| column_typ | tt (1 run) | 399 | 399 |
+| fpn | tt (20 runs) | 937 | 56 |
+| hold | ff_hot, ss_cold, ss_hot, tt (4 runs) | 173 | 44 |
+| knee | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2312 | 664 |
+| loop | ff_hot, ss_cold, ss_hot, tt (4 runs) | 238 | 65 |
+| loop_aux | ff_hot, ss_cold, ss_hot, tt (4 runs) | 94 | 37 |
 | ls | ss_cold (20 runs) | 37 | 2 |
-| model | each corner, and each at 70 C (8 runs) | 1016 | 152 |
-| noise | ff_hot, ss_cold, ss_hot, tt (4 runs) | 271 | 74 |
-| readout | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2 | 1 |
-| seq_flow | once (1 run) | 169 | 169 |
+| model | each corner, and each at 70 C (8 runs) | 1101 | 157 |
+| noise | ff_hot, ss_cold, ss_hot, tt (4 runs) | 282 | 78 |
+| readout | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1 | 0 |
+| seq_flow | once (1 run) | 142 | 142 |
 | seq_reset | once (1 run) | 1 | 1 |
-| seq_tb | once (1 run) | 5 | 5 |
-| settle | ff_hot, ss_cold, ss_hot, tt (4 runs) | 336 | 98 |
-| slope | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1084 | 369 |
-| startup | ff_hot, ss_cold, ss_hot, tt (4 runs) | 307 | 103 |
-| supply | tt (1 run) | 58 | 58 |
-| testmode | ff_hot, ss_cold, ss_hot, tt (4 runs) | 2411 | 812 |
+| seq_tb | once (1 run) | 9 | 9 |
+| settle | ff_hot, ss_cold, ss_hot, tt (4 runs) | 353 | 102 |
+| slope | ff_hot, ss_cold, ss_hot, tt (4 runs) | 1067 | 364 |
+| startup | ff_hot, ss_cold, ss_hot, tt (4 runs) | 213 | 77 |
+| supply | tt (1 run) | 68 | 68 |
+| testmode | ff_hot, ss_cold, ss_hot, tt (4 runs) | 3711 | 1151 |
+| vcm_loop | ff_hot, ss_cold, ss_hot, tt (4 runs) | 51 | 17 |
+| window_mc | ss_hot, tt (20 samples each) | 1409 | 43 |
 
-Two earlier clean-clone runs of this work took 1704 s (commit 6c72437, with knee's settling
+The clean-clone run of commit 09c329e took 1647 s and 11,632 s in all, before the window's two
+positions. Two earlier clean-clone runs of this work took 1704 s (commit 6c72437, with knee's settling
 frame dropped, notes/092-first-frame-needs-no-settling-frame.md) and 1810 s (commit 8811e27,
 with the configurations run one after the other). The CI run of commit a570a69 took 2117 s;
 the long decks then stepped at most 1 us and the logic pass carried the 13 level shifters

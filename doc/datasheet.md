@@ -240,19 +240,23 @@ and the netlist that made it, and `make datasheet` redraws it from the sign-off 
 ![Noise density of each phase](noise_phases.png)
 
 Output noise density of each phase at gain 1, from the noise bench: the signal sample across
-C_S, the charge left on X over C_F when the auto-zero opens, and the transfer at VOUT. The
-densities come from .noise at the operating point of each phase, so they are an estimate for a
-clocked circuit. The noise bench weights the two samples as a double sample, counts the transfer
-in full because the auto-zero stores no amplifier offset, and adds the kT/C of the ADC load. In
-`signoff sim signoff/amilog.toml settle noise --corner tt` (schematic, gainstage extracted) the
-terms were 110.9 uV (sample), 81.3 uV (auto-zero), 220.2 uV (transfer) and 45.5 uV (load),
-263.6 uV rms in all, an estimate from .noise.
+C_S (on the capacitor's plate node), the charge left on X over C_F when the auto-zero opens, and
+the transfer at VOUT. The densities come from .noise at the operating point of each phase, so
+they are an estimate for a clocked circuit. The auto-zero term is the current of a probe in
+series with the auto-zero switch, integrated, because only that current changes the charge of
+the island on X. Each phase's band ends at the first decade that carries less than 1% of the power up to it and
+less than half of the decade before. The noise bench weights the two samples as a double sample, counts the transfer in full
+because the auto-zero stores no amplifier offset, and adds the kT/C of the ADC load. In the CI
+run of commit 3788f48 (`signoff run signoff/amilog.toml`, bench noise, tt, schematic with the
+gain stage extracted) the terms were 111.1 uV (sample), 74.7 uV (auto-zero), 214.9 uV (transfer)
+and 45.5 uV (load), 257.3 uV rms in all, an estimate from .noise.
 
 ![Layout of the gain stage core](core_layout.png)
 
 The drawn gain stage (amplifier with an interdigitated input pair, C_F units in common centroid
-with dummies, and their switches), 162.1 by 221.5 um, from `make core`. In the CI run of commit
-09c329e, `signoff run signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction and
+with dummies, the pair in two rows with end dummies, supply rails to straps at the right edge,
+and nofill over the matched parts), 175.3 by 261.3 um, from `make core`. In the CI run of commit
+3788f48, `signoff run signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction and
 core_settling).
 
 ## Gain settings

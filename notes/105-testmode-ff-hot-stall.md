@@ -6,8 +6,7 @@ ff_hot stops at 13.6 ms with "Timestep too small" on the pad cell's diode
 costs about 440 s. It happened in both clean-clone CI runs of the two-position window (commits
 69d58ab and 3788f48) at the same time point.
 
-Cause: not found yet. 13.6 ms falls in the photodiode frames of the second start, after the
-tester's pin has been released, where the pad cell's diode is near zero bias.
+Cause: not found yet.
 
 Fix: none yet. The retry keeps the figures (testmode_slope 0.363%, testmode_window 594.5 mV at
 ff_hot in the CI run of 3788f48), and the retry is the main cost above the earlier CI time.

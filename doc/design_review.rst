@@ -728,3 +728,9 @@ hand analysis.
        back out of the auto-zero term.
      - noise at tt: 257.3 uV, auto-zero term 74.7 uV, converged at 0.75% in its last decade.
        column at tt: 154.8 mV. startup at tt: 9.83 us. All three figures as in CI. Met.
+   * - W5b
+     - The pin tables of the datasheet and the README lacked AZO and VDDA, the datasheet's also
+       WLO and BYP. A column built from them has no auto-zero loop.
+     - low
+     - Both tables list every column pin.
+     - Read against spice/column.spice.

@@ -6,7 +6,7 @@ XOTA   VCM X VOUT IB VDD VSS ota
 * AUTO-ZERO SWITCH
 * X sits at V_CM, where the pmos half of a gate would be off, so the switch is an nmos with a half-size dummy on X.
 * The dummy is driven by AZB and takes back the channel charge that the switch leaves on X when AZ opens.
-* The switch's output side is a port of its own (AZO), which the column ties to VOUT through a current probe.
+* The switch's output side is a port of its own (AZO), tied to VOUT outside the core, so that a bench can probe its current.
 XMAZ   X       AZ      AZO     VSS sg13_hv_nmos w=2u l=0.45u ng=1    $ about 0.9 kOhm, keeps 60 deg in auto-zero at ff_hot
 XMAZD  X       AZB     X       VSS sg13_hv_nmos w=1u l=0.45u ng=1    $ charge injection dummy, half of XMAZ
 

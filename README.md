@@ -103,11 +103,13 @@ Records of the runs outside CI (the benches that hold the gain stage run its ext
 |---|---|---|
 | PH | | photodiode node of the read pixel (the photodiode is a bench model) |
 | VOUT | 0.3 V to VDD - 0.4 V | output to the ADC, 2 pF sampling load |
+| AZO | 3.3 V analog | auto-zero return of the gain stage, tie to VOUT at the column's edge |
 | ITEST | 20 nA to 20 uA | tester pin on the kit's analog pad cell, held near 0.8 V in test mode and divided by 1000 onto the test line |
 | IBIAS | 10 uA | bias current input |
 | VRST, VLOG | 2.8 V; 2.4 to 3.0 V | reset level and log reference from the bench |
 | RST_PX, RS, TEST, SHS, SHR, XS, AZ, XFER, G0 to G3, WIN, WLO, BYP | 1.2 V | switch controls from the sequencer, shifted to 3.3 V inside |
 | VDD, VDD_D, VSS | 3.3 V, 1.2 V, 0 V | supplies |
+| VDDA | 3.3 V | supply of the gain stage, tie to VDD |
 
 The sequencer (rtl/amilog_seq.sv) takes CLK, RST_N, START, TEST_EN, REGION, TINT[3:0],
 GAIN[1:0], OSEL and WPOS, and drives the switch controls, GSEL[3:0], DEC[1:0], WLO, BYP and DONE.

@@ -66,6 +66,7 @@ The column (spice/column.spice) has these pins.
 |---|---|---|---|
 | PH | inout | 3.3 V analog | photodiode node of the read pixel; the photodiode is outside the column |
 | VOUT | out | 3.3 V analog | output to the ADC, 0.3 V to VDD - 0.4 V into 2 pF |
+| AZO | inout | 3.3 V analog | auto-zero return of the gain stage, tie to VOUT at the column's edge |
 | ITEST | in | 3.3 V analog | tester pin on the kit's analog pad cell, 20 nA to 20 uA sunk by the tester in test mode |
 | IBIAS | in | 3.3 V analog | bias current, 10 uA into the pin |
 | VRST | in | 3.3 V analog | reset level |
@@ -75,7 +76,10 @@ The column (spice/column.spice) has these pins.
 | AZ, XFER | in | 1.2 V logic | auto-zero and charge transfer of the gain stage |
 | G0 to G3 | in | 1.2 V logic | feedback unit groups of 3, 1, 2 and 6 units (GSEL[0] to GSEL[3]) |
 | WIN | in | 1.2 V logic | window mode of the sampling levels |
+| WLO | in | 1.2 V logic | window one decade lower |
+| BYP | in | 1.2 V logic | bypass of the V_CM reference and sink gate filters |
 | VDD | supply | 3.3 V | analog supply |
+| VDDA | supply | 3.3 V | supply of the gain stage, tie to VDD |
 | VDD_D | supply | 1.2 V | logic supply of the level shifters' inputs |
 | VSS | supply | 0 V | ground |
 
@@ -96,6 +100,7 @@ The sequencer (rtl/amilog_seq.sv) drives the logic inputs above from these pins.
 | GSEL[3:0] | out | 1.2 V logic | feedback groups G0 to G3 |
 | WIN | out | 1.2 V logic | window mode |
 | WLO | out | 1.2 V logic | window one decade lower |
+| BYP | out | 1.2 V logic | high while RST_N is low, falls at the first clock after release |
 | DEC[1:0] | out | 1.2 V logic | test current for the tester to sink while TEST is high |
 | DONE | out | 1.2 V logic | high in the last cycle of a frame, output valid for the ADC |
 

@@ -2,6 +2,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 BUILD = Path("build/core")
@@ -487,9 +488,12 @@ def main():
     spec = [kit_cell(kind, w, l, ng) for kind, *_, w, l, ng in devices]
     spec += [kit_cell("cmim", side, side) for side in {UNIT, *(side for caps in CAPS for *_, side in caps.values())}]
     (BUILD / "kit_cells.json").write_text(json.dumps(list({name: [name, pcell, params] for name, pcell, params in spec}.values())))
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    subprocess.run([os.environ.get("PYTHON_EXE", "python3"), __file__, "pcells", str(BUILD / "kit_cells.json"),
-                    str(BUILD / "kit_cells.gds")], check=True, env=env)
+    # The kit's PCell library writes each module to a fixed name in the temp folder and deletes it
+    # after loading, so two builds at once race on it. Each build gets its own temp folder.
+    with tempfile.TemporaryDirectory() as scratch:
+        env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout", TMPDIR=scratch)
+        subprocess.run([os.environ.get("PYTHON_EXE", "python3"), __file__, "pcells", str(BUILD / "kit_cells.json"),
+                        str(BUILD / "kit_cells.gds")], check=True, env=env)
     draw = Drawing(gdstk, {cell.name: cell for cell in gdstk.read_gds(BUILD / "kit_cells.gds").cells})
     x0 = snap(0.3 + PITCH * len(TRUNKS) + 1.0)
     right = x0
